@@ -1,0 +1,123 @@
+Bhiroq calibration: pre-trim levels, start-up calibration, calibrated levels
+.include "../cells/slice.sp"
+.include "../cells/bank.sp"
+.include "../cells/bhiroq.sp"
+
+* timeline: clock rises at 4 ns * n; levels bisected before the reset release,
+* calibration from cycle 81, levels bisected again once it is done
+.param tclk=4n
+.param trelease=325n
+
+* supply through 0.5 ohm of package and grid
+vvdd vdd0 0 {vdd}
+rvdd vdd0 vsupply 0.5
+
+* ladder ends from the reference source through 10 ohm
+vrefh refh0 0 0.9
+rrefh refh0 refh 10
+vrefl refl0 0 0.3
+rrefl refl0 refl 10
+
+* clock with 50 ps edges through 50 ohm
+vclk clk0 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
+rclk clk0 clk 50
+
+* bisection strobe, 800 ps after each rising clock edge
+vstrobe strobe 0 pulse(0 {vdd} 4.8n 50p 50p 1.95n 4n)
+
+* mid-rail for the measures
+vhalf half 0 {0.5*vdd}
+
+* reset from a 1 kohm driver
+vrst rst0 0 pwl(0 0 {trelease} 0 {trelease+100p} {vdd})
+rrst rst0 rst_n 1k
+
+* held input: the bench's 16-bit source, 0.2 V + code * 0.8 V / 65536, through 100 ohm
+bheld ain0 0 v = 0.2 + 0.8 / 65536 * ( v(acode0)*1 + v(acode1)*2 + v(acode2)*4 + v(acode3)*8 + v(acode4)*16 + v(acode5)*32 +
++ v(acode6)*64 + v(acode7)*128 + v(acode8)*256 + v(acode9)*512 + v(acode10)*1024 +
++ v(acode11)*2048 + v(acode12)*4096 + v(acode13)*8192 + v(acode14)*16384 + v(acode15)*32768)
+rin ain0 ain 100
+
+xdut ain refh refl clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 done vsupply 0 trim0
++ trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14
++ trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
++ trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40
++ trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53
++ trim54 trim55 trim56 trim57 trim58 trim59 trim60 trim61 trim62 trim63 trim64 trim65 trim66
++ trim67 trim68 trim69 trim70 trim71 trim72 trim73 trim74 trim75 trim76 trim77 trim78 trim79
++ trim80 trim81 trim82 trim83 trim84 trim85 trim86 trim87 trim88 trim89 sel1 sel2 sel3 sel4
++ sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal ctldone bhiroq
+
+* output pins load
+cd0 d0 0 10f
+cd1 d1 0 10f
+cd2 d2 0 10f
+cd3 d3 0 10f
+cd4 d4 0 10f
+cd5 d5 0 10f
+cd6 d6 0 10f
+cd7 d7 0 10f
+cd8 d8 0 10f
+cd9 d9 0 10f
+cd10 d10 0 10f
+cd11 d11 0 10f
+cd12 d12 0 10f
+cd13 d13 0 10f
+cd14 d14 0 10f
+cdone done 0 10f
+
+* controller and bisection in Icarus, bridged with 100 ps edges; the bisection
+* reads the latch outputs directly
+.model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
+.model to_source dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
+abridge_in [clk strobe rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 xdut.c1 xdut.c2 xdut.c3
++ xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.c8 xdut.c9 xdut.c10 xdut.c11 xdut.c12 xdut.c13 xdut.c14
++ xdut.c15] [dclk dstrobe drst dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 dd8 dd9 dd10 dd11 dd12 dd13 dd14 dc1 dc2
++ dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15] to_digital
+actl [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dd14 dd13 dd12 dd11
++ dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 drst dclk dstrobe] [dcode15 dcode14 dcode13 dcode12
++ dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
++ dctldone dcal dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4
++ dsel3 dsel2 dsel1 dtrim89 dtrim88 dtrim87 dtrim86 dtrim85 dtrim84 dtrim83 dtrim82 dtrim81
++ dtrim80 dtrim79 dtrim78 dtrim77 dtrim76 dtrim75 dtrim74 dtrim73 dtrim72 dtrim71 dtrim70
++ dtrim69 dtrim68 dtrim67 dtrim66 dtrim65 dtrim64 dtrim63 dtrim62 dtrim61 dtrim60 dtrim59
++ dtrim58 dtrim57 dtrim56 dtrim55 dtrim54 dtrim53 dtrim52 dtrim51 dtrim50 dtrim49 dtrim48
++ dtrim47 dtrim46 dtrim45 dtrim44 dtrim43 dtrim42 dtrim41 dtrim40 dtrim39 dtrim38 dtrim37
++ dtrim36 dtrim35 dtrim34 dtrim33 dtrim32 dtrim31 dtrim30 dtrim29 dtrim28 dtrim27 dtrim26
++ dtrim25 dtrim24 dtrim23 dtrim22 dtrim21 dtrim20 dtrim19 dtrim18 dtrim17 dtrim16 dtrim15
++ dtrim14 dtrim13 dtrim12 dtrim11 dtrim10 dtrim9 dtrim8 dtrim7 dtrim6 dtrim5 dtrim4 dtrim3
++ dtrim2 dtrim1 dtrim0] bench
+.model bench d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/calibrate_top.vvp"]
+abridge_out [dctldone dcal dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 dsel10 dsel11
++ dsel12 dsel13 dsel14 dsel15 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 dtrim6 dtrim7 dtrim8
++ dtrim9 dtrim10 dtrim11 dtrim12 dtrim13 dtrim14 dtrim15 dtrim16 dtrim17 dtrim18 dtrim19
++ dtrim20 dtrim21 dtrim22 dtrim23 dtrim24 dtrim25 dtrim26 dtrim27 dtrim28 dtrim29 dtrim30
++ dtrim31 dtrim32 dtrim33 dtrim34 dtrim35 dtrim36 dtrim37 dtrim38 dtrim39 dtrim40 dtrim41
++ dtrim42 dtrim43 dtrim44 dtrim45 dtrim46 dtrim47 dtrim48 dtrim49 dtrim50 dtrim51 dtrim52
++ dtrim53 dtrim54 dtrim55 dtrim56 dtrim57 dtrim58 dtrim59 dtrim60 dtrim61 dtrim62 dtrim63
++ dtrim64 dtrim65 dtrim66 dtrim67 dtrim68 dtrim69 dtrim70 dtrim71 dtrim72 dtrim73 dtrim74
++ dtrim75 dtrim76 dtrim77 dtrim78 dtrim79 dtrim80 dtrim81 dtrim82 dtrim83 dtrim84 dtrim85
++ dtrim86 dtrim87 dtrim88 dtrim89] [ctldone cal sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
++ sel10 sel11 sel12 sel13 sel14 sel15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8
++ trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21
++ trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34
++ trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47
++ trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59 trim60
++ trim61 trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 trim70 trim71 trim72 trim73
++ trim74 trim75 trim76 trim77 trim78 trim79 trim80 trim81 trim82 trim83 trim84 trim85 trim86
++ trim87 trim88 trim89] to_analog
+abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10
++ dcode11 dcode12 dcode13 dcode14 dcode15] [acode0 acode1 acode2 acode3 acode4 acode5 acode6
++ acode7 acode8 acode9 acode10 acode11 acode12 acode13 acode14 acode15] to_source
+
+.save v(half) v(rst_n) v(clk) v(ain) v(done)
+
+.control
+tran 400p 1436n
+meas tran t_release when v(rst_n)=v(half) rise=1
+meas tran t_done when v(done)=v(half) rise=1
+let cal_cycles = (t_done - t_release) / 4n
+print cal_cycles
+.endc
+.end

@@ -1,0 +1,114 @@
+Bhiroq converter: start-up calibration, then a 200-cycle ramp at 250 MS/s
+.include "../cells/slice.sp"
+.include "../cells/bank.sp"
+.include "../cells/bhiroq.sp"
+
+* timeline: clock rises at 4 ns * n, reset released after the 2nd edge,
+* ramp over cycles 200 to 400 once calibration is done
+.param tclk=4n
+.param trelease=9n
+.param tramp=800n
+
+* supply through 0.5 ohm of package and grid
+vvdd vdd0 0 {vdd}
+rvdd vdd0 vsupply 0.5
+
+* ladder ends from the reference source through 10 ohm
+vrefh refh0 0 0.9
+rrefh refh0 refh 10
+vrefl refl0 0 0.3
+rrefl refl0 refl 10
+
+* clock with 50 ps edges through 50 ohm
+vclk clk0 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
+rclk clk0 clk 50
+
+* mid-rail for the measures
+vhalf half 0 {0.5*vdd}
+
+* reset from a 1 kohm driver
+vrst rst0 0 pwl(0 0 {trelease} 0 {trelease+100p} {vdd})
+rrst rst0 rst_n 1k
+
+* ramp from 0.28 V to 0.92 V through the 100 ohm source
+vin ain0 0 pwl(0 0.28 {tramp} 0.28 {tramp+200*tclk} 0.92)
+rin ain0 ain 100
+
+xdut ain refh refl clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 done vsupply 0 trim0
++ trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14
++ trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
++ trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40
++ trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53
++ trim54 trim55 trim56 trim57 trim58 trim59 trim60 trim61 trim62 trim63 trim64 trim65 trim66
++ trim67 trim68 trim69 trim70 trim71 trim72 trim73 trim74 trim75 trim76 trim77 trim78 trim79
++ trim80 trim81 trim82 trim83 trim84 trim85 trim86 trim87 trim88 trim89 sel1 sel2 sel3 sel4
++ sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal ctldone bhiroq
+
+* output pins load
+cd0 d0 0 10f
+cd1 d1 0 10f
+cd2 d2 0 10f
+cd3 d3 0 10f
+cd4 d4 0 10f
+cd5 d5 0 10f
+cd6 d6 0 10f
+cd7 d7 0 10f
+cd8 d8 0 10f
+cd9 d9 0 10f
+cd10 d10 0 10f
+cd11 d11 0 10f
+cd12 d12 0 10f
+cd13 d13 0 10f
+cd14 d14 0 10f
+cdone done 0 10f
+
+* controller in Icarus, bridged with 100 ps edges
+.model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
+abridge_in [clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14] [dclk drst dd0 dd1 dd2
++ dd3 dd4 dd5 dd6 dd7 dd8 dd9 dd10 dd11 dd12 dd13 dd14] to_digital
+actl [dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 drst dclk] [dctldone
++ dcal dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3
++ dsel2 dsel1 dtrim89 dtrim88 dtrim87 dtrim86 dtrim85 dtrim84 dtrim83 dtrim82 dtrim81 dtrim80
++ dtrim79 dtrim78 dtrim77 dtrim76 dtrim75 dtrim74 dtrim73 dtrim72 dtrim71 dtrim70 dtrim69
++ dtrim68 dtrim67 dtrim66 dtrim65 dtrim64 dtrim63 dtrim62 dtrim61 dtrim60 dtrim59 dtrim58
++ dtrim57 dtrim56 dtrim55 dtrim54 dtrim53 dtrim52 dtrim51 dtrim50 dtrim49 dtrim48 dtrim47
++ dtrim46 dtrim45 dtrim44 dtrim43 dtrim42 dtrim41 dtrim40 dtrim39 dtrim38 dtrim37 dtrim36
++ dtrim35 dtrim34 dtrim33 dtrim32 dtrim31 dtrim30 dtrim29 dtrim28 dtrim27 dtrim26 dtrim25
++ dtrim24 dtrim23 dtrim22 dtrim21 dtrim20 dtrim19 dtrim18 dtrim17 dtrim16 dtrim15 dtrim14
++ dtrim13 dtrim12 dtrim11 dtrim10 dtrim9 dtrim8 dtrim7 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2
++ dtrim1 dtrim0] controller
+.model controller d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/convert_top.vvp"]
+abridge_out [dctldone dcal dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 dsel10 dsel11
++ dsel12 dsel13 dsel14 dsel15 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 dtrim6 dtrim7 dtrim8
++ dtrim9 dtrim10 dtrim11 dtrim12 dtrim13 dtrim14 dtrim15 dtrim16 dtrim17 dtrim18 dtrim19
++ dtrim20 dtrim21 dtrim22 dtrim23 dtrim24 dtrim25 dtrim26 dtrim27 dtrim28 dtrim29 dtrim30
++ dtrim31 dtrim32 dtrim33 dtrim34 dtrim35 dtrim36 dtrim37 dtrim38 dtrim39 dtrim40 dtrim41
++ dtrim42 dtrim43 dtrim44 dtrim45 dtrim46 dtrim47 dtrim48 dtrim49 dtrim50 dtrim51 dtrim52
++ dtrim53 dtrim54 dtrim55 dtrim56 dtrim57 dtrim58 dtrim59 dtrim60 dtrim61 dtrim62 dtrim63
++ dtrim64 dtrim65 dtrim66 dtrim67 dtrim68 dtrim69 dtrim70 dtrim71 dtrim72 dtrim73 dtrim74
++ dtrim75 dtrim76 dtrim77 dtrim78 dtrim79 dtrim80 dtrim81 dtrim82 dtrim83 dtrim84 dtrim85
++ dtrim86 dtrim87 dtrim88 dtrim89] [ctldone cal sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
++ sel10 sel11 sel12 sel13 sel14 sel15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8
++ trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21
++ trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34
++ trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47
++ trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59 trim60
++ trim61 trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 trim70 trim71 trim72 trim73
++ trim74 trim75 trim76 trim77 trim78 trim79 trim80 trim81 trim82 trim83 trim84 trim85 trim86
++ trim87 trim88 trim89] to_analog
+
+.save v(half) v(rst_n) v(clk) v(ain) v(done) i(vvdd) i(vrefh)
++ v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.c8) v(xdut.c9) v(xdut.c10) v(xdut.c11) v(xdut.c12) v(xdut.c13) v(xdut.c14) v(xdut.c15)
+
+.control
+tran 400p 1612n
+meas tran t_release when v(rst_n)=v(half) rise=1
+meas tran t_done when v(done)=v(half) rise=1
+let cal_cycles = (t_done - t_release) / 4n
+print cal_cycles
+wrdata supply.txt i(vvdd)
+wrdata reference.txt i(vrefh)
+wrdata latches.txt v(clk) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.c8) v(xdut.c9) v(xdut.c10) v(xdut.c11) v(xdut.c12) v(xdut.c13) v(xdut.c14) v(xdut.c15)
+.endc
+.end

@@ -1,0 +1,58 @@
+// Converter bench top
+
+`timescale 1ps/1ps
+
+module convert_top (
+    input  logic [16:0]   din,
+    output logic [106:96] dout3,
+    output logic [95:64]  dout2,
+    output logic [63:32]  dout1,
+    output logic [31:0]   dout0
+);
+
+    logic        clk;
+    logic        rst_n;
+    logic [14:0] d;
+    logic [89:0] trim;
+    logic [15:1] sel;
+    logic        cal;
+    logic        done;
+    logic        done_seen = 1'b0;
+    int          cycle = 0;
+
+    // Icarus d_cosim carries at most 32 bits a port, so dout leaves in four
+    // ports. Their nodes, most significant first, are those of one 107-bit vector.
+    assign {dout3, dout2, dout1, dout0} = {done, cal, sel, trim};
+
+    assign clk = din[0];
+    assign d   = din[16:2];
+
+    // The order of events at time 0 is not defined, so the first reset edge
+    // could be missed. A reset pulse at time 0 gives known outputs from the start.
+    logic power_on = 1'b1;
+    initial #0 power_on = 1'b0;
+    assign rst_n = din[1] | power_on;
+
+    cal_ctrl ctrl (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .d     (d),
+        .trim  (trim),
+        .sel   (sel),
+        .cal   (cal),
+        .done  (done)
+    );
+
+    // Count edges and log converter words after done
+    always @(posedge clk) begin
+        cycle++;
+        if (done_seen)
+            $display("word cycle=%0d d=%b", cycle, d);
+    end
+
+    always @(posedge done) begin
+        done_seen = 1'b1;
+        $display("done cycle=%0d", cycle);
+    end
+
+endmodule

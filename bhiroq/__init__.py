@@ -1,0 +1,1 @@
+# Bhiroq flash ADC

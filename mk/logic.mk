@@ -1,0 +1,28 @@
+# Logic bench, synthesis check and d_cosim tops
+
+LOGIC_RTL := rtl/cal_ctrl.sv rtl/clock_gate.sv
+LOGIC_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+COSIM_TOPS := build/cosim/convert_top.vvp build/cosim/calibrate_top.vvp
+
+.PHONY: logic-bench logic-synth cosim cosim-test
+
+logic-bench:
+	python3 tests/logic/run_logic.py
+
+# The clock gate must be the only latch
+logic-synth:
+	yosys -q -p "read_slang $(LOGIC_RTL); synth -top cal_ctrl; select -assert-count 1 t:\$$_DLATCH*; tee -o /dev/stdout stat"
+
+cosim: $(COSIM_TOPS)
+
+# List the top first so the controller takes its timescale
+build/cosim/convert_top.vvp: benches/verilog/convert_top.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) -o $@ $< $(LOGIC_RTL)
+
+build/cosim/calibrate_top.vvp: benches/verilog/calibrate_top.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) -o $@ $< $(LOGIC_RTL)
+
+cosim-test: cosim
+	python3 tests/cosim/run_cosim.py

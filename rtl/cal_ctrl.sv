@@ -1,0 +1,100 @@
+// Comparator trim calibration
+
+module cal_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [14:0] d,
+    output logic [89:0] trim,
+    output logic [15:1] sel,
+    output logic        cal,
+    output logic        done
+);
+
+    logic [1:0]  rst_sync;
+    logic        run_n;
+    logic        clk_gated;
+    logic        settle;
+    logic        second_cycle;
+    logic [5:0]  trial;
+    logic [15:1] active;
+    logic        decision;
+
+    // Bits in search order, trim bit 4 first and h last
+    logic [5:0]  code [1:15];
+
+    // Synchronise reset release
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            rst_sync <= 2'b00;
+        else
+            rst_sync <= {rst_sync[0], 1'b1};
+
+    assign run_n = rst_sync[1];
+
+    // Stop own clock once done
+    clock_gate gate (
+        .clk       (clk),
+        .enable    (!done),
+        .clk_gated (clk_gated)
+    );
+
+    // Pick the decision of the comparator under search
+    assign decision = |(d & active);
+
+    always_ff @(posedge clk_gated or negedge run_n)
+        if (!run_n) begin
+            cal          <= 1'b0;
+            done         <= 1'b0;
+            sel          <= '0;
+            settle       <= 1'b0;
+            second_cycle <= 1'b0;
+            trial        <= 6'b100000;
+            active       <= 15'd1;
+            for (int k = 1; k <= 15; k++)
+                code[k] <= 6'b100000;
+        end else if (done) begin
+            // hold codes
+        end else if (!cal) begin
+            // Select tap 1 one cycle ahead of its first trial
+            cal    <= 1'b1;
+            sel    <= 15'd1;
+            settle <= 1'b1;
+        end else if (settle) begin
+            settle <= 1'b0;
+        end else if (!second_cycle) begin
+            second_cycle <= 1'b1;
+
+            // Move VS to the next tap during the last wait
+            if (trial[0] && !active[15])
+                sel <= sel << 1;
+        end else begin
+            // d reports the code applied two edges earlier, so a trial is
+            // read on its second edge and never on the first.
+            second_cycle <= 1'b0;
+
+            // Keep or clear the bit under trial, set the next one
+            for (int k = 1; k <= 15; k++)
+                if (active[k])
+                    code[k] <= (code[k] & ~trial) | (decision ? trial : 6'b0) | (trial >> 1);
+
+            // Advance to the next trial or comparator
+            if (!trial[0]) begin
+                trial <= trial >> 1;
+            end else begin
+                trial <= 6'b100000;
+                if (active[15]) begin
+                    cal  <= 1'b0;
+                    sel  <= '0;
+                    done <= 1'b1;
+                end else begin
+                    active <= active << 1;
+                end
+            end
+        end
+
+    // Place h above the binary code
+    for (genvar k = 1; k <= 15; k++) begin : g_trim
+        assign trim[6*k-1 -: 6] = {code[k][0], code[k][5:1]};
+    end
+
+endmodule

@@ -1,0 +1,64 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and its fix.
+
+## Transmission gates near mid-rail at the slow corner
+
+A 1u/1u transmission gate passing 0.6 V measured 54 kohm at ss, 1.14 V, -20 C, against 7 kohm at
+typical, because the two threshold voltages add up to nearly the supply. The first sizes of the
+sampler and plate switches would not settle at slow. Fix: the sampler input switch was widened
+to 24u and the plate switches to 4u, and doc/switches.md records the sweep. The slow corner is
+still open (access switch, below).
+
+## Reset loop too slow at the slow corner
+
+The `startup` bench found the floating gate 12.3 mV from its final level at the end of the first
+reset phase at slow, -20 C (limit 1.0 mV). The 2u access switch is 13 to 21 kohm there and the
+loop settles with a time constant of about 0.68 ns, not the 0.3 ns estimated from the typical
+corner. Not fixed yet: the access switch and the inverter's transconductance must make the loop
+about twice as fast at slow. Listed in signoff/pending.
+
+## Bench ran its transient twice
+
+A deck with `.tran` among its cards and `run` in its `.control` block ran the analysis twice in
+batch mode, which doubled the CPU time. Fix: the benches give the analysis only inside
+`.control`.
+
+## Simulation time of the converter
+
+The first converter bench took about 11 s of CPU a cycle. The comparator bench had shown that
+the PSP model costs about 5 us a device and iteration, so the 2,355 devices of the converter
+cannot reach the architecture's 2 s a cycle. Fixes: the trim DAC moved its phase switching onto
+two shared rails (72 to 56 devices a slice), the benches save only the nodes that they measure,
+and the transient keeps the default trapezoidal method and tolerances, which took 20% less time
+than gear with reltol=1e-4. The measured figure is in the README.
+
+## Time reversal in the Icarus co-simulation
+
+The bisection of the `calibrate` bench waited 800 ps after the clock edge with a Verilog delay.
+Icarus then ran ahead of ngspice, and when ngspice rejected a time step the co-simulation
+stopped with "time reversal in Icarus Shim VPI". Fix: the strobe comes from an analog pulse
+source in the bench, and the Verilog bench top has no delays.
+
+## First word after calibration
+
+The output word at the cycle after DONE still held a calibration-mode decision, which the ramp
+measurement counted as a downstep. Fix: the `convert` measurement starts at the first cycle
+whose sample lies on the ramp (`--first-cycle 202`).
+
+## Supply lost on long instance lines
+
+In the converter every kit gate of the bank had its output stuck near 0.25 V and drew no supply
+current. On an instance line of about 100 nodes or more, ngspice replaces a bare node name that
+is also the name of a parameter by the text in braces, here `vdd` by `{vdd}`, which makes a new
+floating node. A test deck showed it from about 100 nodes on, and not when the name stands near
+the start of the line. The benches named their supply node `vdd`, like the corner's parameter,
+and the bank (150 nodes) took its supply port `VDD` last. The slice bench, with short lines,
+did not show it. Fix: the benches name their supply node `vsupply`, and the bank takes VDD and
+VSS as its first two ports.
+
+## Controller outputs shorted to their buffers
+
+The macro named its buffered copies of CAL and SEL1 to SEL15 `cal` and `sel1` to `sel15`.
+SPICE names are not case sensitive, so each buffer's output was its own input. Fix: the
+buffered nets are `calbuf` and `selbuf1` to `selbuf15`.

@@ -111,7 +111,7 @@ abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dco
 + dcode11 dcode12 dcode13 dcode14 dcode15] [acode0 acode1 acode2 acode3 acode4 acode5 acode6
 + acode7 acode8 acode9 acode10 acode11 acode12 acode13 acode14 acode15] to_source
 
-.save v(half) v(rst_n) v(clk) v(ain) v(done)
+.save v(half) v(rst_n) v(clk) v(ain) v(done) v(refl) v(refh)
 
 .control
 tran 400p 1436n
@@ -119,5 +119,7 @@ meas tran t_release when v(rst_n)=v(half) rise=1
 meas tran t_done when v(done)=v(half) rise=1
 let cal_cycles = (t_done - t_release) / 4n
 print cal_cycles
+meas tran refl_pin avg v(refl) from=20n to=1430n
+meas tran refh_pin avg v(refh) from=20n to=1430n
 .endc
 .end

@@ -84,6 +84,14 @@ class Trim:
 
 
 ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = (\S+)")
+LADDER_END = re.compile(r"(refl_pin|refh_pin)\s*=\s*(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+)?")
+
+
+def read_volts(text, where):
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: unreadable ladder end voltage {text!r}") from None
 
 
 @dataclass
@@ -95,6 +103,7 @@ class RunLog:
     done_cycle: int | None = None
     finished_cycle: int | None = None
     analysis_seconds: float | None = None
+    ladder_ends: dict = field(default_factory=dict)
 
 
 BISECT = re.compile(r"bisect (pre|post) level=(\d+) lo=(\d+) hi=(\d+)")
@@ -166,6 +175,8 @@ def read_run_log(path):
             log.done_cycle = int(match[1])
         elif match := ANALYSIS_TIME.fullmatch(text):
             log.analysis_seconds = float(match[1])
+        elif match := LADDER_END.fullmatch(text):
+            log.ladder_ends[match[1]] = read_volts(match[2], where)
     return log
 
 
@@ -192,12 +203,17 @@ def transition_levels(bisections, phase):
     return np.array([record.threshold for record in phase_bisections(bisections, phase)])
 
 
-def threshold_errors(levels):
-    return levels - TAPS
+def ladder_taps(refl=0.3, refh=0.9):
+    """Tap k of an ideal ladder between the given ends."""
+    return refl + (refh - refl) * np.array(LEVELS) / 16
 
 
-def worst_threshold_error_mv(levels):
-    return 1e3 * np.max(np.abs(threshold_errors(levels)))
+def threshold_errors(levels, taps=TAPS):
+    return levels - taps
+
+
+def worst_threshold_error_mv(levels, taps=TAPS):
+    return 1e3 * np.max(np.abs(threshold_errors(levels, taps)))
 
 
 def dnl(levels, lsb=LSB):
@@ -446,13 +462,20 @@ def calibrate(args):
     folder = run_folder(args.run_dir)
     log = load_log(folder)
 
-    lsb = LSB
+    # ladder ends: given, else as the run measured them at the pins, else ideal
+    refl, refh = 0.3, 0.9
     if args.refs:
         refl, refh = args.refs
-        if not refh > refl:
-            raise MeasureError(f"--refs {refl:g} {refh:g}: REFH must be above REFL")
-        lsb = (refh - refl) / 16
-    say(f"  DNL against an LSB of {lsb * 1e3:.4f} mV")
+    elif args.pin_refs:
+        missing = [name for name in ("refl_pin", "refh_pin") if name not in log.ladder_ends]
+        if missing:
+            raise MeasureError(f"the run log gives no {' or '.join(missing)}")
+        refl, refh = log.ladder_ends["refl_pin"], log.ladder_ends["refh_pin"]
+    if not refh > refl:
+        raise MeasureError(f"ladder ends {refl:g} {refh:g}: REFH must be above REFL")
+    lsb = (refh - refl) / 16
+    taps = ladder_taps(refl, refh)
+    say(f"  taps of a ladder from {refl * 1e3:.3f} to {refh * 1e3:.3f} mV, LSB {lsb * 1e3:.4f} mV")
 
     # levels of both phases
     pre_records = phase_bisections(log.bisections, "pre")
@@ -463,14 +486,14 @@ def calibrate(args):
     saturated = saturated_bisections(log.bisections)
 
     # table per level
-    pre_errors = threshold_errors(pre)
-    post_errors = threshold_errors(post)
+    pre_errors = threshold_errors(pre, taps)
+    post_errors = threshold_errors(post, taps)
     widths = list(dnl(post, lsb)) + [None]
     say()
     say("level   tap mV    pre mV   pre err    cal mV   cal err   dnl LSB  trim  h")
     for index, k in enumerate(LEVELS):
         width = "" if widths[index] is None else f"{widths[index]:+.4f}"
-        say(f"{k:5d}  {TAPS[index] * 1e3:7.2f} "
+        say(f"{k:5d}  {taps[index] * 1e3:7.2f} "
             f"{marked(pre[index], pre_records[index])} {pre_errors[index] * 1e3:+8.3f} "
             f"{marked(post[index], post_records[index])} {post_errors[index] * 1e3:+8.3f} "
             f"{width:>9}  {trims[index].code:4d}  {trims[index].h}")
@@ -481,8 +504,8 @@ def calibrate(args):
     say()
 
     return {
-        "thr_err_mv": worst_threshold_error_mv(post),
-        "pretrim_err_mv": worst_threshold_error_mv(pre),
+        "thr_err_mv": worst_threshold_error_mv(post, taps),
+        "pretrim_err_mv": worst_threshold_error_mv(pre, taps),
         "dnl_lsb": worst_dnl_lsb(post, lsb),
         "missing_codes": missing_codes(post),
         "saturated_levels": len(saturated),
@@ -575,7 +598,9 @@ def build_parser():
     calibrate_parser.add_argument("run_dir", nargs="?", metavar="RUNDIR",
                                   help="folder holding run.log (default $SIGNOFF_DIR)")
     calibrate_parser.add_argument("--refs", nargs=2, type=float, metavar=("REFL", "REFH"),
-                                  help="ladder ends in volts, to take the LSB as (REFH - REFL)/16")
+                                  help="ladder ends in volts: taps and LSB of an ideal ladder between them")
+    calibrate_parser.add_argument("--pin-refs", action="store_true",
+                                  help="take the ladder ends from the refl_pin and refh_pin lines of the run log")
 
     convert_parser = benches.add_parser("convert", help="ramp codes, supply power and ladder current")
     convert_parser.add_argument("run_dir", nargs="?", metavar="RUNDIR",

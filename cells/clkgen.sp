@@ -22,8 +22,14 @@ xdcbn late_c late_ca VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ same as the first 
 xdcbp late_c late_ca VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ same as the first stage
 
 * latch strobe, straight from the pin so it leads every phase
-xlpn lat_m CLK VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 $ a third of the driver
-xlpp lat_m CLK VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 $ twice the n width
+* LAT ends about 0.3 ns after PH1 rises, not at the falling clock edge: the precharge kicks
+* the comparator outputs, and the floating gates must recover from it before the sample.
+xlen1 lat_e1 PH1 VDD VSS sg13g2_dlygate4sd1_1
+xlen2 lat_en lat_e1 VDD VSS sg13g2_inv_1
+xlpn1 lat_m CLK lat_s VSS sg13_lv_nmos w=7u l=0.13u ng=4 $ series pair, twice the width
+xlpn2 lat_s lat_en VSS VSS sg13_lv_nmos w=7u l=0.13u ng=4 $ series pair, twice the width
+xlpp1 lat_m CLK VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 $ drive of a 3.5/7 inverter
+xlpp2 lat_m lat_en VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 $ drive of a 3.5/7 inverter
 xldn LAT lat_m VSS VSS sg13_lv_nmos w=10u l=0.13u ng=6 $ 165 fF in about 65 ps
 xldp LAT lat_m VDD VDD sg13_lv_pmos w=22u l=0.13u ng=12 $ rise as fast as fall
 

@@ -2,12 +2,12 @@
 .subckt sampler AIN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VS CAL SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 VDD VSS
 * input switch drive, off in calibration
 xcalb calb CAL VDD VSS sg13g2_inv_2
-xcald cald calb VDD VSS sg13g2_inv_2
+xcald cald calb VDD VSS sg13g2_inv_4
 
-* input switch: VS carries 15 input capacitors (0.9 pF) and their kick; 24u each
-* keeps the switch near 300 ohm at typical mid-rail, beside the 100 ohm source
-xinn AIN calb VS VSS sg13_lv_nmos w=24u l=0.13u ng=8
-xinp AIN cald VS VDD sg13_lv_pmos w=24u l=0.13u ng=8
+* input switch: VS carries 15 input capacitors (0.9 pF) and their kick, which must settle
+* within PH1; 48u each keeps the switch near 125 ohm at typical mid-rail
+xinn AIN calb VS VSS sg13_lv_nmos w=48u l=0.13u ng=16
+xinp AIN cald VS VDD sg13_lv_pmos w=48u l=0.13u ng=16
 
 * tap switches: only the selected input capacitor loads VS in calibration, so
 * 4u settles a one-tap step within a cycle at typical

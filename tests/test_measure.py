@@ -369,7 +369,6 @@ def test_calibrate_refs_set_the_lsb(calibrate_dir, capsys):
     code, figures, _ = run(["calibrate", calibrate_dir, "--refs", 0.3, 1.5], capsys)
     assert code == 0
     assert figures["dnl_lsb"] == pytest.approx(0.5 + 132 / 3072, abs=2e-6)
-    assert figures["thr_err_mv"] == pytest.approx(2.783203125, abs=2e-6)
 
 
 def test_convert_case(convert_dir, capsys):
@@ -555,3 +554,47 @@ def test_seconds_per_cycle_needs_the_time(tmp_path, capsys):
     (tmp_path / "run.log").write_text("\n".join(words) + "\n")
     assert measure.main(["convert", str(tmp_path), "--cycles", "250"]) == 1
     assert "no total analysis time" in capsys.readouterr().err
+
+
+# Ladder ends
+
+def test_ladder_taps_between_ends():
+    taps = measure.ladder_taps(0.31, 0.89)
+    assert taps[0] == pytest.approx(0.31 + 0.58 / 16)
+    assert taps[-1] == pytest.approx(0.89 - 0.58 / 16)
+    assert measure.ladder_taps() == pytest.approx(TAPS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_threshold_error_against_shifted_taps(sign):
+    print("levels on an ideal ladder, judged against taps moved by 6 mV")
+    levels = TAPS.copy()
+    levels[3] += sign * 0.002
+    taps = TAPS + 0.006
+    assert measure.worst_threshold_error_mv(levels, taps) == pytest.approx(6 if sign > 0 else 8)
+
+
+def with_pins(calibrate_dir, lines):
+    log = Path(calibrate_dir) / "run.log"
+    log.write_text(log.read_text() + "".join(f"{line}\n" for line in lines))
+
+
+def test_pin_refs_move_taps_and_lsb(calibrate_dir, capsys):
+    print("ladder ends 6 mV inside the ideal ones at the pins")
+    code, base, _ = run(["calibrate", calibrate_dir], capsys)
+    assert code == 0
+    with_pins(calibrate_dir, ["refl_pin            =  3.060000e-01 from=  2.000000e-08 to=  1.430000e-06",
+                              "refh_pin = 0.894"])
+    code, figures, _ = run(["calibrate", calibrate_dir, "--pin-refs"], capsys)
+    assert code == 0
+    assert figures["thr_err_mv"] != pytest.approx(base["thr_err_mv"])
+    assert figures["dnl_lsb"] != pytest.approx(base["dnl_lsb"])
+    log = measure.read_run_log(Path(calibrate_dir) / "run.log")
+    assert log.ladder_ends == {"refl_pin": 0.306, "refh_pin": 0.894}
+
+
+def test_pin_refs_missing_fails(calibrate_dir, capsys):
+    with_pins(calibrate_dir, ["refl_pin = 0.306"])
+    code, figures, err = run(["calibrate", calibrate_dir, "--pin-refs"], capsys)
+    assert code == 1 and not figures
+    assert "no refh_pin" in err

@@ -150,7 +150,7 @@ let ph2b_fall_ps = edge_ph2b_fall * 1e12
 
 * sequence on the true phases
 let lat_delay_ps = (t_lat_rise - t_clk_rise) * 1e12
-let lat_fall_delay_ps = (t_lat_fall - t_clk_fall) * 1e12
+let lat_width_ps = (t_lat_fall - t_lat_rise) * 1e12
 let ph1e_lead_ps = (t_ph1_fall - t_ph1e_fall) * 1e12
 let nonoverlap_fall_ps = (t_ph2_rise - t_ph1_fall) * 1e12
 compose first_on values $&t_ph1_rise $&t_ph1e_rise
@@ -189,7 +189,7 @@ let complement_skew_ps = vecmax(skews) * 1e12
 let power_mw = -supply_current * supply * 1e3
 
 print missed_events glitches
-print lat_delay_ps lat_fall_delay_ps ph2_hold_ps ph2b_hold_ps tg_hold_ps
+print lat_delay_ps lat_width_ps ph2_hold_ps ph2b_hold_ps tg_hold_ps
 print ph1e_lead_ps ph1eb_lead_ps tg_lead_ps
 print nonoverlap_fall_ps nonoverlap_fall_b_ps tg_nonoverlap_fall_ps
 print nonoverlap_rise_ps nonoverlap_rise_b_ps tg_nonoverlap_rise_ps

@@ -8,8 +8,9 @@ Bhiroq calibration: pre-trim levels, start-up calibration, calibrated levels
 .param tclk=4n
 .param trelease=325n
 
-* supply through 0.5 ohm of package and grid
-vvdd vdd0 0 {vdd}
+* supply through 0.5 ohm of package and grid; it ramps up in 2 ns and the transient starts
+* from zero, because the operating point of a bank of latches does not converge reliably
+vvdd vdd0 0 pwl(0 0 2n {vdd})
 rvdd vdd0 vsupply 0.5
 
 * ladder ends from the reference source through 10 ohm
@@ -114,7 +115,7 @@ abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dco
 .save v(half) v(rst_n) v(clk) v(ain) v(done) v(refl) v(refh)
 
 .control
-tran 400p 1436n
+tran 400p 1436n uic
 meas tran t_release when v(rst_n)=v(half) rise=1
 meas tran t_done when v(done)=v(half) rise=1
 let cal_cycles = (t_done - t_release) / 4n

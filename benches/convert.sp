@@ -9,8 +9,9 @@ Bhiroq converter: start-up calibration, then a 200-cycle ramp at 250 MS/s
 .param trelease=9n
 .param tramp=800n
 
-* supply through 0.5 ohm of package and grid
-vvdd vdd0 0 {vdd}
+* supply through 0.5 ohm of package and grid; it ramps up in 2 ns and the transient starts
+* from zero, because the operating point of a bank of latches does not converge reliably
+vvdd vdd0 0 pwl(0 0 2n {vdd})
 rvdd vdd0 vsupply 0.5
 
 * ladder ends from the reference source through 10 ohm
@@ -102,7 +103,7 @@ abridge_out [dctldone dcal dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9
 + v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.c8) v(xdut.c9) v(xdut.c10) v(xdut.c11) v(xdut.c12) v(xdut.c13) v(xdut.c14) v(xdut.c15)
 
 .control
-tran 400p 1612n
+tran 400p 1612n uic
 meas tran t_release when v(rst_n)=v(half) rise=1
 meas tran t_done when v(done)=v(half) rise=1
 let cal_cycles = (t_done - t_release) / 4n

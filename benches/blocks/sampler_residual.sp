@@ -161,7 +161,7 @@ meas tran t4_conv find v(xdut.t4) when v(xdut.ph1e)=v(half) fall=9
 meas tran vs_cal find v(xdut.vs) when v(xdut.ph1e)=v(half) fall=19
 meas tran t4_cal find v(xdut.t4) when v(xdut.ph1e)=v(half) fall=19
 let residual_ain_mv = (vs_conv - 0.45) * 1000
-let residual_mux_mv = (vs_cal - 0.45) * 1000
+let residual_mux_mv = (vs_cal - t4_cal) * 1000
 let tap_error_conv_mv = (t4_conv - 0.45) * 1000
 let tap_error_cal_mv = (t4_cal - 0.45) * 1000
 print residual_ain_mv residual_mux_mv tap_error_conv_mv tap_error_cal_mv

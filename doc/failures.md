@@ -62,3 +62,12 @@ VSS as its first two ports.
 The macro named its buffered copies of CAL and SEL1 to SEL15 `cal` and `sel1` to `sel15`.
 SPICE names are not case sensitive, so each buffer's output was its own input. Fix: the
 buffered nets are `calbuf` and `selbuf1` to `selbuf15`.
+
+## Latch precharge kicked the floating gates before the sample
+
+With LAT following CLK, the latches precharged at the falling clock edge. The precharge kicks
+the comparator outputs through the input pair, and with the access switch still closed the
+floating gate moved by about 12 mV and VS by 4 mV, 250 ps before PH1E fell. The sample then
+depended on the previous decision. Fix: LAT is a pulse that ends about 0.3 ns after PH1 rises
+(0.78 ns after the rising clock edge at typical, 0.94 ns at slow), and the set-reset stage holds
+the decision. The residual on VS fell from 4.9 to 1.3 mV (doc/sampler.md).

@@ -1,5 +1,7 @@
 Bhiroq calibration: pre-trim levels, start-up calibration, calibrated levels
 .include "../cells/slice.sp"
+* The bank is the schematic until it is drawn. Once it is, this deck includes the bank netlist
+* extracted in the same run and fails if that is missing (review case C2); not built yet.
 .include "../cells/bank.sp"
 .include "../cells/bhiroq.sp"
 
@@ -8,10 +10,13 @@ Bhiroq calibration: pre-trim levels, start-up calibration, calibrated levels
 .param tclk=4n
 .param trelease=325n
 
-* supply through 0.5 ohm of package and grid; it ramps up in 2 ns and the transient starts
-* from zero, because the operating point of a bank of latches does not converge reliably
+* supply through 0.5 ohm of package and grid in VDD and again in VSS, the largest supply
+* impedance that the datasheet allows (review case C1). It ramps up in 2 ns and the
+* transient starts from zero, because the operating point of a bank of latches does not
+* converge reliably
 vvdd vdd0 0 pwl(0 0 2n {vdd})
 rvdd vdd0 vsupply 0.5
+rvss vssm 0 0.5
 
 * ladder ends from the reference source through 10 ohm
 vrefh refh0 0 0.9
@@ -39,7 +44,7 @@ bheld ain0 0 v = 0.2 + 0.8 / 65536 * ( v(acode0)*1 + v(acode1)*2 + v(acode2)*4 +
 + v(acode11)*2048 + v(acode12)*4096 + v(acode13)*8192 + v(acode14)*16384 + v(acode15)*32768)
 rin ain0 ain 100
 
-xdut ain refh refl clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 done vsupply 0 trim0
+xdut ain refh refl clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 done vsupply vssm trim0
 + trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14
 + trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
 + trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40
@@ -113,6 +118,10 @@ abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dco
 + acode7 acode8 acode9 acode10 acode11 acode12 acode13 acode14 acode15] to_source
 
 .save v(half) v(rst_n) v(clk) v(ain) v(done) v(refl) v(refh)
+
+* The controller's d_cosim instance would cut trtol to 1 for the whole circuit, which doubles
+* the time points (doc/failures.md); keep the analog default.
+.option xtrtol=7
 
 .control
 tran 400p 1436n uic

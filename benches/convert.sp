@@ -1,5 +1,7 @@
 Bhiroq converter: start-up calibration, then a 200-cycle ramp at 250 MS/s
 .include "../cells/slice.sp"
+* The bank is the schematic until it is drawn. Once it is, this deck includes the bank netlist
+* extracted in the same run and fails if that is missing (review case C2); not built yet.
 .include "../cells/bank.sp"
 .include "../cells/bhiroq.sp"
 
@@ -9,10 +11,13 @@ Bhiroq converter: start-up calibration, then a 200-cycle ramp at 250 MS/s
 .param trelease=9n
 .param tramp=800n
 
-* supply through 0.5 ohm of package and grid; it ramps up in 2 ns and the transient starts
-* from zero, because the operating point of a bank of latches does not converge reliably
+* supply through 0.5 ohm of package and grid in VDD and again in VSS, the largest supply
+* impedance that the datasheet allows (review case C1). It ramps up in 2 ns and the
+* transient starts from zero, because the operating point of a bank of latches does not
+* converge reliably
 vvdd vdd0 0 pwl(0 0 2n {vdd})
 rvdd vdd0 vsupply 0.5
+rvss vssm 0 0.5
 
 * ladder ends from the reference source through 10 ohm
 vrefh refh0 0 0.9
@@ -35,7 +40,7 @@ rrst rst0 rst_n 1k
 vin ain0 0 pwl(0 0.28 {tramp} 0.28 {tramp+200*tclk} 0.92)
 rin ain0 ain 100
 
-xdut ain refh refl clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 done vsupply 0 trim0
+xdut ain refh refl clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 done vsupply vssm trim0
 + trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14
 + trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
 + trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40
@@ -101,6 +106,10 @@ abridge_out [dctldone dcal dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9
 
 .save v(half) v(rst_n) v(clk) v(ain) v(done) i(vvdd) i(vrefh)
 + v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.c8) v(xdut.c9) v(xdut.c10) v(xdut.c11) v(xdut.c12) v(xdut.c13) v(xdut.c14) v(xdut.c15)
+
+* The controller's d_cosim instance would cut trtol to 1 for the whole circuit, which doubles
+* the time points (doc/failures.md); keep the analog default.
+.option xtrtol=7
 
 .control
 tran 400p 1612n uic

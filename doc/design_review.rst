@@ -74,9 +74,13 @@ the bench or run that covers each fault, and its state in this release.
        and the 14 unselected comparators draw more current in calibration than in conversion,
        so a supply impedance moves the thresholds after calibration.
      - Blocks thr_err
-     - The ``convert`` and ``calibrate`` benches feed VDD through 0.5 ohm, which is the stated
-       supply impedance of the macro. Decoupling in the macro is not drawn yet.
-     - ``convert`` and ``calibrate`` with the series supply resistance.
+     - The macro's stated supply impedance is 0.5 ohm in VDD and again in VSS, and the
+       ``convert`` and ``calibrate`` benches feed it so. With equal feeds the trip point moves
+       little, because VDD falls as VSS rises. Decoupling in the macro is not drawn yet.
+     - The project's row ``supply_shift`` (bench ``supply_step``, one slice with the other
+       slices' current step) at every corner. Typical schematic run: 0.4 mV shift (one ramp
+       step) with 0.5 ohm in each rail; 5.6 mV with 10 ohm in VDD alone and an ideal VSS,
+       which confirms the case.
    * - C2
      - The DNL row could pass on the schematic bank while the specification asks for the
        extracted one, because ``calibrate`` includes the bank netlist that the drawn bank's

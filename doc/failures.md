@@ -33,6 +33,14 @@ two shared rails (72 to 56 devices a slice), the benches save only the nodes tha
 and the transient keeps the default trapezoidal method and tolerances, which took 20% less time
 than gear with reltol=1e-4. The measured figure is in the README.
 
+A later 30-cycle start of the converter at typical (120 ns, five runs side by side on this
+machine) took 575 s, about 19 s a cycle, with 5,136 time points. ngspice printed "Reducing
+trtol to 1 for xspice 'A' devices": the controller's d_cosim instance cuts the truncation-error
+tolerance from its default 7 to 1 for the whole circuit. Fix: `.option xtrtol=7` in `convert`
+and `calibrate` keeps the analog default; the same start then took 312 s with 2,546 time points
+(10.4 s a cycle). KLU in place of the sparse solver saved 5% more and gear cost 44%, so neither
+is used. The 2 s aim is still missed (signoff/pending).
+
 ## Time reversal in the Icarus co-simulation
 
 The bisection of the `calibrate` bench waited 800 ps after the clock edge with a Verilog delay.

@@ -1,10 +1,11 @@
 Switch on-resistance across the input range
 vsupply vsupply 0 {vdd}
 
-* sampler input switch (24u), input-capacitor plate switch (4u), access switch (2u)
+* sampler input switch (48u), input-capacitor plate switch (4u), access switch (2u), with the
+* sizes of cells/sampler.sp and cells/fgstage.sp
 vin in 0 0.6
-xsn in vsupply s1 0 sg13_lv_nmos w=24u l=0.13u ng=8
-xsp in 0 s1 vsupply sg13_lv_pmos w=24u l=0.13u ng=8
+xsn in vsupply s1 0 sg13_lv_nmos w=48u l=0.13u ng=16
+xsp in 0 s1 vsupply sg13_lv_pmos w=48u l=0.13u ng=16
 vs1 s1 in 10m
 xpn in vsupply s2 0 sg13_lv_nmos w=4u l=0.13u ng=2
 xpp in 0 s2 vsupply sg13_lv_pmos w=4u l=0.13u ng=2

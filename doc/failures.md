@@ -79,3 +79,16 @@ floating gate moved by about 12 mV and VS by 4 mV, 250 ps before PH1E fell. The 
 depended on the previous decision. Fix: LAT is a pulse that ends about 0.3 ns after PH1 rises
 (0.78 ns after the rising clock edge at typical, 0.94 ns at slow), and the set-reset stage holds
 the decision. The residual on VS fell from 4.9 to 1.3 mV (doc/sampler.md).
+
+## Calibration stopped at the slow corner
+
+In the first whole CI run (2026-12-22), `calibrate` at slow with mismatch sample 1 stopped at
+481 ns, 39 cycles into the calibration, with "Timestep too small" and no cause recorded; the
+run printed no calibrated levels, so the sample failed. The same deck cut at 520 ns ran
+through with `.option rshunt=1e12` (1 Tohm from every node to ground) and kept its pre-trim
+levels. Runs of the same deck with gear integration and with the d_cosim truncation tolerance
+were started and stopped before they reached 481 ns, so they decide nothing. Cause: not found;
+the option is the usual cure for a node that is nearly floating, and in calibration the
+floating gate, the trim rails between phases and the plates of the unselected comparators are
+held only by switches that are off. Fix: `.option rshunt=1e12` in `convert` and `calibrate`,
+whose effect on the floating gate (0.02 uV in an evaluation) is far below every budget.

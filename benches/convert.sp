@@ -117,6 +117,8 @@ abridge_out [dctldone dcal dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9
 
 .control
 tran 400p 1612n uic
+* the CPU time of the transient, for seconds_per_cycle
+rusage time
 meas tran t_release when v(rst_n)=v(half) rise=1
 meas tran t_done when v(done)=v(half) rise=1
 let cal_cycles = (t_done - t_release) / 4n

@@ -92,3 +92,10 @@ the option is the usual cure for a node that is nearly floating, and in calibrat
 floating gate, the trim rails between phases and the plates of the unselected comparators are
 held only by switches that are off. Fix: `.option rshunt=1e12` in `convert` and `calibrate`,
 whose effect on the floating gate (0.02 uV in an evaluation) is far below every budget.
+
+## Converter bench gave no CPU time
+
+In the same CI run the `convert` bench reached 16 codes at every corner, but its measurement
+stopped with "the run log gives no total analysis time": ngspice prints that line by itself
+only in batch runs without a control section, and the deck has one. Fix: `rusage time` after
+the transient in `convert`.

@@ -122,10 +122,6 @@ abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dco
 * The controller's d_cosim instance would cut trtol to 1 for the whole circuit, which doubles
 * the time points (doc/failures.md); keep the analog default.
 .option xtrtol=7
-* 1 Tohm from every node to ground: the slow-corner calibration stopped with 'timestep too
-* small' without it (doc/failures.md). On a 100 fF floating gate it is a 0.1 s time constant,
-* 0.02 uV of droop in a 2 ns evaluation at 1 V, and about 1 pA a node on the supply.
-.option rshunt=1e12
 
 .control
 tran 400p 1436n uic

@@ -110,10 +110,6 @@ abridge_out [dctldone dcal dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9
 * The controller's d_cosim instance would cut trtol to 1 for the whole circuit, which doubles
 * the time points (doc/failures.md); keep the analog default.
 .option xtrtol=7
-* 1 Tohm from every node to ground: the slow-corner calibration stopped with 'timestep too
-* small' without it (doc/failures.md). On a 100 fF floating gate it is a 0.1 s time constant,
-* 0.02 uV of droop in a 2 ns evaluation at 1 V, and about 1 pA a node on the supply.
-.option rshunt=1e12
 
 .control
 tran 400p 1612n uic

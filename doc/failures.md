@@ -80,18 +80,17 @@ depended on the previous decision. Fix: LAT is a pulse that ends about 0.3 ns af
 (0.78 ns after the rising clock edge at typical, 0.94 ns at slow), and the set-reset stage holds
 the decision. The residual on VS fell from 4.9 to 1.3 mV (doc/sampler.md).
 
-## Calibration stopped at the slow corner
+## Calibration stopped at the slow corner (open)
 
-In the first whole CI run (2026-12-22), `calibrate` at slow with mismatch sample 1 stopped at
-481 ns, 39 cycles into the calibration, with "Timestep too small" and no cause recorded; the
-run printed no calibrated levels, so the sample failed. The same deck cut at 520 ns ran
-through with `.option rshunt=1e12` (1 Tohm from every node to ground) and kept its pre-trim
-levels. Runs of the same deck with gear integration and with the d_cosim truncation tolerance
-were started and stopped before they reached 481 ns, so they decide nothing. Cause: not found;
-the option is the usual cure for a node that is nearly floating, and in calibration the
-floating gate, the trim rails between phases and the plates of the unselected comparators are
-held only by switches that are off. Fix: `.option rshunt=1e12` in `convert` and `calibrate`,
-whose effect on the floating gate (0.02 uV in an evaluation) is far below every budget.
+In the first whole CI run (2026-12-22, commit d8954d6), `calibrate` at slow with mismatch
+sample 1 stopped at 481 ns, 39 cycles into the calibration, with "Timestep too small" and no
+cause recorded, so that sample printed no calibrated levels and no cal_cycles. Samples 2 and 3
+ran through. Attempt: `.option rshunt=1e12` (1 Tohm from every node to ground), for a node
+that is held only by switches that are off. The deck cut at 520 ns then ran past 481 ns, but
+the whole slow run of sample 3 stopped at 541 ns in the same way, so the option only moved the
+failure and was taken out again. Runs with gear integration and with the d_cosim truncation
+tolerance were stopped before 481 ns and decide nothing. Cause: not found; it is listed in
+signoff/pending under the rows that the lost sample fails.
 
 ## Converter bench gave no CPU time
 
@@ -99,3 +98,22 @@ In the same CI run the `convert` bench reached 16 codes at every corner, but its
 stopped with "the run log gives no total analysis time": ngspice prints that line by itself
 only in batch runs without a control section, and the deck has one. Fix: `rusage time` after
 the transient in `convert`.
+
+## Thresholds in conversion differ from those in calibration (open)
+
+In the first whole CI run (2026-12-22, commit d8954d6, schematic) the calibrated thresholds
+missed the 9.375 mV limit at typical by up to 16.5 mV, and the trim codes all ended at 16 to 18
+of 0 to 31, near the reset code. The error before and after calibration has the same S shape
+over the levels in all three mismatch samples: about -10 mV at levels 2 to 4, zero near level
+7, +15 mV at levels 11 to 13, smaller at both ends. The convert ramp shows the same shape after
+calibration (-7 to +16 mV at typical, up to +58 mV at slow, where the upper levels run out of
+trim range). Calibration judges each comparator with its own tap on VS and the other 14 input
+capacitors on their taps, so it does not see this error; in conversion all 15 follow VS.
+Static runs of the converter at typical without mismatch, with the reset trim code and the
+input held or ramped at 1 mV a cycle (working runs, not committed), put comparator 2's
+threshold 10 mV below its tap and comparator 13's 15 mV above, while VS was within 2 mV of the
+source at the sample and the taps within 3 mV of the ideal ladder at LAT. So neither the
+sampler's settling nor the ladder's recovery explains it; the error grows with the number of
+comparators that switch on either side, which points at a coupling from the 14 other
+comparators' decisions into the floating gate of the one at its threshold. Cause not yet
+found; thr_err, dnl and the slow corner are listed in signoff/pending.

@@ -1,6 +1,7 @@
 * Reference ladder
 .subckt ladder REFH REFL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS
-* 76 ohm segments (rppd, 5u x 1.2u): taps settle within PH2 after the plate kick
+* 76 ohm segments (rppd, 5u x 1.2u), sized for the taps to settle within PH2 after the plate
+* kick; they miss it: a tap is still 1.5 mV off at LAT against 0.1 mV (doc/failures.md)
 xr1 REFL T1 VSS rppd w=5u l=1.2u
 xr2 T1 T2 VSS rppd w=5u l=1.2u
 xr3 T2 T3 VSS rppd w=5u l=1.2u

@@ -78,9 +78,10 @@ the bench or run that covers each fault, and its state in this release.
        ``convert`` and ``calibrate`` benches feed it so. With equal feeds the trip point moves
        little, because VDD falls as VSS rises. Decoupling in the macro is not drawn yet.
      - The project's row ``supply_shift`` (bench ``supply_step``, one slice with the other
-       slices' current step) at every corner. Typical schematic run: 0.4 mV shift (one ramp
-       step) with 0.5 ohm in each rail; 5.6 mV with 10 ohm in VDD alone and an ideal VSS,
-       which confirms the case.
+       slices' current step) at every corner. CI run of 2026-12-22 (schematic): 0.4 mV shift
+       at typical (one ramp step) and less than one step at slow and fast, with 0.5 ohm in
+       each rail. A working run with 10 ohm in VDD alone and an ideal VSS gave 5.6 mV, which
+       confirms the case.
    * - C2
      - The DNL row could pass on the schematic bank while the specification asks for the
        extracted one, because ``calibrate`` includes the bank netlist that the drawn bank's

@@ -35,12 +35,47 @@ DONE and stops its own clock.
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 25 C) unless a row says otherwise. "Schematic" means
-the hand-written netlists with estimated wire loads; no layout is drawn yet.
+Typical is tt, 1.2 V, 25 C. "Schematic" means the hand-written netlists with estimated wire
+loads; no layout is drawn yet.
 
-RESULTS_TABLE
+All figures below come from the CI run of 2026-12-22 on a clean clone of commit 0abfc28
+(`.ci/run`, which runs `signoff run signoff/bhiroq.toml`), on the schematic, unless a row
+names another run. No figure comes from the behavioural model, which is not built yet, or
+from an extracted layout, since nothing is drawn yet. Mismatch rows ran three fixed-seed
+samples a corner.
 
-The whole list of open items, with their best figures, is signoff/pending. `make test` prints it.
+| figure | typical | slow (ss, 1.14 V, -20 C) | fast (ff, 1.32 V, 95 C) | limit | state |
+|---|---|---|---|---|---|
+| codes of the 200-cycle ramp in order (`convert`) | 16 | 16 | 16 | 16 | met |
+| supply power at 250 MS/s, ladder excluded (`convert`) | 2.41 mW | 1.51 mW | 4.48 mW | 4.0 mW at typical | met |
+| ladder current (`convert`) | 493 uA | 457 uA | 536 uA | reported | - |
+| margin from the latch's decision to the output register's capture (`convert`) | 1.17 ns | 0.85 ns | 1.71 ns | - | - |
+| worst threshold error after calibration (`calibrate`) | 16.5 mV | 41.4 mV (samples 2, 3) | 10.8 mV | 9.375 mV | unmet at every corner |
+| worst threshold error before calibration (`calibrate`) | 18.9 mV | 59.6 mV (samples 2, 3) | 9.2 mV | reported | - |
+| worst DNL after calibration (`calibrate`) | 0.14 LSB | 0.81 LSB (samples 2, 3) | 0.11 LSB | 0.5 LSB | unmet at slow |
+| missing codes (`calibrate`) | 0 | 0 (samples 2, 3) | 0 | 0 | met where it ran; slow sample 1 stopped |
+| cycles from reset release to calibration done (`calibrate`) | 184 | 184 (samples 2, 3) | 184 | 256 | met where it ran; slow sample 1 stopped |
+| input-referred comparator noise, worst of -20 and 95 C (`noise`) | 0.84 mV rms | 0.96 mV rms | 0.94 mV rms | 2.0 mV rms | met |
+| phase margin of the reset loop, worst of -20 and 95 C (`stability`) | 96.9 deg | 93.6 deg | 95.3 deg | 45 deg | met |
+| floating gate's error after the first reset phase, worst of -20 and 95 C (`startup`) | 0.70 mV | 12.3 mV | 0.09 mV | 1.0 mV | unmet at slow |
+| threshold shift from the other slices' current step (`supply_step`, project row) | 0.4 mV | 0 mV | 0 mV | 1.0 mV | met |
+| logic bench failures and unknown outputs after reset (`logic`, Icarus) | 0 and 0 | - | - | 0 | met |
+| planted fault `early_decision` (decisions one cycle early) caught by the logic bench | caught | - | - | caught | met |
+| CPU seconds a converter cycle (`convert`, 403 cycles, eight runs side by side) | 8.40 s | 8.75 s | 8.21 s | aim 2 s | missed |
+| CI wall time on 8 cores (`.ci/run`, the whole run) | 6,402 s (107 min) | | | aim 30 min | missed |
+
+Slow sample 1 of `calibrate` stopped at 481 ns with "timestep too small", so it printed no
+figures; its rows fail at slow for that reason too. The calibrated thresholds miss their limit
+at every corner, and at fast calibration leaves them slightly worse than before it: in
+conversion the input capacitors kick the ladder at the start of each evaluation and the taps
+have not settled at the decision, which calibration does not see, and working runs show a
+second coupling of the same sign that is not found yet (doc/failures.md). The supply_step
+bench resolves 0.4 mV, one step of its ramp, so 0 mV means less than that. The rows that are not built yet (SNDR and the
+model's agreement from the behavioural model, the flow of the controller, the drawn bank) are
+on the pending list.
+
+The verdict of that run was SIGNOFF OPEN: everything that failed is on signoff/pending, the
+whole list of open items with their best figures, which `make test` prints.
 
 ## Use
 

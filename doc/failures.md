@@ -39,7 +39,8 @@ trtol to 1 for xspice 'A' devices": the controller's d_cosim instance cuts the t
 tolerance from its default 7 to 1 for the whole circuit. Fix: `.option xtrtol=7` in `convert`
 and `calibrate` keeps the analog default; the same start then took 312 s with 2,546 time points
 (10.4 s a cycle). KLU in place of the sparse solver saved 5% more and gear cost 44%, so neither
-is used. The 2 s aim is still missed (signoff/pending).
+is used. The 2 s aim is still missed (signoff/pending). In the CI run of 2026-12-22 the whole
+403-cycle `convert` took 8.40 s a cycle at typical, with eight runs side by side.
 
 ## Time reversal in the Icarus co-simulation
 
@@ -115,5 +116,21 @@ threshold 10 mV below its tap and comparator 13's 15 mV above, while VS was with
 source at the sample and the taps within 3 mV of the ideal ladder at LAT. So neither the
 sampler's settling nor the ladder's recovery explains it; the error grows with the number of
 comparators that switch on either side, which points at a coupling from the 14 other
-comparators' decisions into the floating gate of the one at its threshold. Cause not yet
-found; thr_err, dnl and the slow corner are listed in signoff/pending.
+comparators' decisions into the floating gate of the one at its threshold.
+
+Further working runs at typical with comparator 13 at its threshold: with an ideal supply the
+threshold did not move (+15.6 mV both ways). With only comparator 13's input capacitor on VS
+(the other 14 held on their taps, VS still from AIN) it fell below +2 mV. Waveforms of the two
+cases show the cause: when the 15 input capacitors leave VS for their taps at the start of
+PH2, they kick the ladder; tap 13 rose by 15 mV and came back with a time constant near 0.5 ns,
+still 1.5 mV high at LAT, and the slow inverter and gain stage carry part of the disturbance
+into the decision. The kick's sign follows how many taps lie above and below the input, hence
+the S shape. The architecture's budget for this is 0.1 mV at LAT; the ladder's 76 ohm segments
+miss it. Attempt 1 (working run, not committed): segments of a quarter of the resistance
+(rppd 20 x 1.2 um) moved comparator 2 from -10.0 to -6.9 mV and comparator 13 from +15.6 to
++7.2 mV against the ladder's pin voltages, which is not enough alone. With the bench's 10 ohm
+reference feeds also cut to 1 ohm (a working run only; the bench keeps 10 ohm), the thresholds
+were near -7.4 mV and above +4.7 mV (the run's ramp ended there), so a second
+coupling of the same sign is left; it is not found yet. Next steps: find the second coupling, a stiffer
+ladder, a comparator whose decision at LAT depends less on the start of PH2, then the whole
+calibrate bench. thr_err, dnl and the slow corner stay in signoff/pending.

@@ -9,9 +9,12 @@ COSIM_TOPS := build/cosim/convert_top.vvp build/cosim/calibrate_top.vvp
 logic-bench:
 	python3 tests/logic/run_logic.py
 
-# The clock gate must be the only latch
+# The clock gate must be the only latch. The statistics go to a file and are printed from it:
+# reopening /dev/stdout would truncate a log that CI writes to.
 logic-synth:
-	yosys -q -p "read_slang $(LOGIC_RTL); synth -top cal_ctrl; select -assert-count 1 t:\$$_DLATCH*; tee -o /dev/stdout stat"
+	@mkdir -p build/logic
+	yosys -q -p "read_slang $(LOGIC_RTL); synth -top cal_ctrl; select -assert-count 1 t:\$$_DLATCH*; tee -q -o build/logic/stat.txt stat"
+	cat build/logic/stat.txt
 
 cosim: $(COSIM_TOPS)
 

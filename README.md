@@ -70,9 +70,9 @@ at every corner, and at fast calibration leaves them slightly worse than before 
 conversion the input capacitors kick the ladder at the start of each evaluation and the taps
 have not settled at the decision, which calibration does not see, and working runs show a
 second coupling of the same sign that is not found yet (doc/failures.md). The supply_step
-bench resolves 0.4 mV, one step of its ramp, so 0 mV means less than that. The rows that are not built yet (SNDR and the
-model's agreement from the behavioural model, the flow of the controller, the drawn bank) are
-on the pending list.
+bench resolves 0.4 mV, one step of its ramp, so 0 mV means less than that. The rows that are
+not built yet (SNDR and the model's agreement from the behavioural model, the flow of the
+controller, the drawn bank) are on the pending list.
 
 The verdict of that run was SIGNOFF OPEN: everything that failed is on signoff/pending, the
 whole list of open items with their best figures, which `make test` prints.

@@ -113,12 +113,12 @@ capacitors on their taps, so it does not see this error; in conversion all 15 fo
 Static runs of the converter at typical without mismatch, with the reset trim code and the
 input held or ramped at 1 mV a cycle (working runs, not committed), put comparator 2's
 threshold 10 mV below its tap and comparator 13's 15 mV above, while VS was within 2 mV of the
-source at the sample and the taps within 3 mV of the ideal ladder at LAT. So neither the
-sampler's settling nor the ladder's recovery explains it; the error grows with the number of
-comparators that switch on either side, which points at a coupling from the 14 other
-comparators' decisions into the floating gate of the one at its threshold.
+source at the sample and the taps within 3 mV of the ideal ladder at LAT. The sampler's
+settling and the taps' value at LAT alone are too small to explain it; the error grows with
+the number of comparators on either side of the input, so it comes from what the other 14
+comparators do in conversion.
 
-Further working runs at typical with comparator 13 at its threshold: with an ideal supply the
+Further working runs at typical (schematic) with comparator 13 at its threshold: with an ideal supply the
 threshold did not move (+15.6 mV both ways). With only comparator 13's input capacitor on VS
 (the other 14 held on their taps, VS still from AIN) it fell below +2 mV. Waveforms of the two
 cases show the cause: when the 15 input capacitors leave VS for their taps at the start of
@@ -130,7 +130,16 @@ miss it. Attempt 1 (working run, not committed): segments of a quarter of the re
 (rppd 20 x 1.2 um) moved comparator 2 from -10.0 to -6.9 mV and comparator 13 from +15.6 to
 +7.2 mV against the ladder's pin voltages, which is not enough alone. With the bench's 10 ohm
 reference feeds also cut to 1 ohm (a working run only; the bench keeps 10 ohm), the thresholds
-were near -7.4 mV and above +4.7 mV (the run's ramp ended there), so a second
-coupling of the same sign is left; it is not found yet. Next steps: find the second coupling, a stiffer
+were near -7.4 mV and above +4.7 mV (the run's ramp ended there), so a second coupling of
+the same sign is left; it is not found yet. Next steps: find the second coupling, a stiffer
 ladder, a comparator whose decision at LAT depends less on the start of PH2, then the whole
 calibrate bench. thr_err, dnl and the slow corner stay in signoff/pending.
+
+## Synthesis check truncated the CI log
+
+The log of the CI run of 2026-12-22 (commit 0abfc28) began in the middle of the synthesis
+statistics: the installing step and pytest's output were lost. The logic-synth recipe printed
+the statistics with Yosys `tee -o /dev/stdout`, which reopens standard output and truncates the
+file that CI writes to. Fix: the statistics go to build/logic/stat.txt and are printed with
+`cat`. The test result of that run was read again by running pytest in the same clone (108
+passed).

@@ -4,24 +4,59 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIM := $(SIGNOFF) sim signoff/bhiroq.toml
 
-.PHONY: all test pytest signoff pending convert calibrate noise stability startup clean
+.PHONY: all deps test pytest signoff pending convert calibrate noise stability startup \
+	blocks conversion-vs-calibration clean
 
 all: cosim
 
 include mk/logic.mk
 
-# run the converter at the typical corner and print its codes
-convert: cosim
-	$(SIGNOFF) sim signoff/bhiroq.toml convert --corner typical
+# Python packages the tests import, installed once where missing
+deps:
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 
-calibrate: cosim
-	$(SIGNOFF) sim signoff/bhiroq.toml calibrate --corner typical --samples 1
+# Run a long bench at the typical corner and report the cycle it has reached every 30 s
+# (bench, cycles simulated, run folder below the bench's own, extra signoff options)
+define watched
+	@echo "== $(1) at the typical corner, $(2) cycles"
+	@$(SIM) $(1) --corner typical $(4) & pid=$$!; \
+	$(PYTHON) -m bhiroq.progress --log build/signoff/bhiroq.sim.$(1)/spec/$(1)/$(3)/run.log \
+	  --cycles $(2) --pid $$pid; \
+	wait $$pid
+endef
+
+convert: cosim deps
+	$(call watched,convert,323,typical)
+
+calibrate: cosim deps
+	$(call watched,calibrate,281,typical,--samples 0)
 
 noise stability startup: cosim
-	$(SIGNOFF) sim signoff/bhiroq.toml $@ --corner typical
+	$(SIM) $@ --corner typical
 
-pytest:
+# every level at every corner without mismatch, recorded in doc/
+conversion-vs-calibration: cosim deps
+	@echo "== conv_vs_cal at typical, slow and fast, 260 cycles each"
+	@$(SIM) conv_vs_cal & pid=$$!; \
+	$(PYTHON) -m bhiroq.progress --log build/signoff/bhiroq.sim.conv_vs_cal/spec/conv_vs_cal/slow/run.log \
+	  --cycles 260 --pid $$pid; \
+	wait $$pid
+	$(PYTHON) -m bhiroq.convcal_record
+
+# block benches for design work, at each corner, results in the block notes under doc/
+BLOCK_BENCHES := clkgen_timing comparator slice_memory latch_resolve sampler_residual \
+	sampler_taps sampler_boost switch_ron outreg_capture supply_step
+
+blocks: cosim
+	@status=0; for bench in $(BLOCK_BENCHES); do \
+	  echo "== $$bench"; \
+	  $(SIM) $$bench || status=1; \
+	done; exit $$status
+
+pytest: deps
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 
 # every configuration, whole, then the open items
@@ -35,7 +70,7 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # build, own tests, sign-off, then the open items whatever the verdict
-test: cosim
+test: cosim deps
 	@status=0; \
 	$(MAKE) --no-print-directory pytest logic-synth cosim-test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

@@ -3,12 +3,14 @@ Bhiroq calibration: pre-trim levels, start-up calibration, calibrated levels
 * The bank is the schematic until it is drawn. Once it is, this deck includes the bank netlist
 * extracted in the same run and fails if that is missing (review case C2); not built yet.
 .include "../cells/bank.sp"
+.include "../cells/core.sp"
 .include "../cells/bhiroq.sp"
 
-* timeline: clock rises at 4 ns * n; levels bisected before the reset release,
-* calibration from cycle 81, levels bisected again once it is done
+* timeline: clock rises at 4 ns * n, reset released after the 2nd edge; untrimmed levels
+* bisected while the bench holds the controller in reset, calibration from cycle 81,
+* levels bisected again once it is done
 .param tclk=4n
-.param trelease=325n
+.param trelease=9n
 
 * supply through 0.5 ohm of package and grid in VDD and again in VSS, the largest supply
 * impedance that the datasheet allows (review case C1). It ramps up in 2 ns and the
@@ -28,8 +30,8 @@ rrefl refl0 refl 10
 vclk clk0 0 pulse(0 {vdd} 4n 50p 50p 1.95n 4n)
 rclk clk0 clk 50
 
-* bisection strobe, 800 ps after each rising clock edge
-vstrobe strobe 0 pulse(0 {vdd} 4.8n 50p 50p 1.95n 4n)
+* bisection strobe, 1.2 ns after each rising clock edge, once the latches have decided
+vstrobe strobe 0 pulse(0 {vdd} 5.2n 50p 50p 1.95n 4n)
 
 * mid-rail for the measures
 vhalf half 0 {0.5*vdd}
@@ -52,7 +54,8 @@ xdut ain refh refl clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 + trim54 trim55 trim56 trim57 trim58 trim59 trim60 trim61 trim62 trim63 trim64 trim65 trim66
 + trim67 trim68 trim69 trim70 trim71 trim72 trim73 trim74 trim75 trim76 trim77 trim78 trim79
 + trim80 trim81 trim82 trim83 trim84 trim85 trim86 trim87 trim88 trim89 sel1 sel2 sel3 sel4
-+ sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal ctldone bhiroq
++ sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal ctldone c1 c2 c3 c4 c5 c6 c7 c8
++ c9 c10 c11 c12 c13 c14 c15 bhiroq
 
 * output pins load
 cd0 d0 0 10f
@@ -74,15 +77,50 @@ cdone done 0 10f
 
 * controller and bisection in Icarus, bridged with 100 ps edges; the bisection
 * reads the latch outputs directly
+* Latch and flip-flop outputs can move slowly near a tie, so they pass a Schmitt stage
+* (rising at 0.7 VDD, falling at 0.3 VDD) before a mid-rail bridge. An adc_bridge whose
+* in_low and in_high differ gives X in between, which Verilog counts as an edge.
+.model schmitt hyst(in_low={0.5*vdd} in_high={0.5*vdd} hyst={0.2*vdd} out_lower_limit=0
++ out_upper_limit={vdd} input_domain=0.01 fraction=TRUE)
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 .model to_source dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
-abridge_in [clk strobe rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 xdut.c1 xdut.c2 xdut.c3
-+ xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.c8 xdut.c9 xdut.c10 xdut.c11 xdut.c12 xdut.c13 xdut.c14
-+ xdut.c15] [dclk dstrobe drst dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 dd8 dd9 dd10 dd11 dd12 dd13 dd14 dc1 dc2
-+ dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15] to_digital
+ahd0 d0 d0_h schmitt
+ahd1 d1 d1_h schmitt
+ahd2 d2 d2_h schmitt
+ahd3 d3 d3_h schmitt
+ahd4 d4 d4_h schmitt
+ahd5 d5 d5_h schmitt
+ahd6 d6 d6_h schmitt
+ahd7 d7 d7_h schmitt
+ahd8 d8 d8_h schmitt
+ahd9 d9 d9_h schmitt
+ahd10 d10 d10_h schmitt
+ahd11 d11 d11_h schmitt
+ahd12 d12 d12_h schmitt
+ahd13 d13 d13_h schmitt
+ahd14 d14 d14_h schmitt
+ahc1 c1 c1_h schmitt
+ahc2 c2 c2_h schmitt
+ahc3 c3 c3_h schmitt
+ahc4 c4 c4_h schmitt
+ahc5 c5 c5_h schmitt
+ahc6 c6 c6_h schmitt
+ahc7 c7 c7_h schmitt
+ahc8 c8 c8_h schmitt
+ahc9 c9 c9_h schmitt
+ahc10 c10 c10_h schmitt
+ahc11 c11 c11_h schmitt
+ahc12 c12 c12_h schmitt
+ahc13 c13 c13_h schmitt
+ahc14 c14 c14_h schmitt
+ahc15 c15 c15_h schmitt
+abridge_in [clk strobe rst_n d0_h d1_h d2_h d3_h d4_h d5_h d6_h d7_h d8_h d9_h d10_h d11_h d12_h
++ d13_h d14_h c1_h c2_h c3_h c4_h c5_h c6_h c7_h c8_h c9_h c10_h c11_h c12_h c13_h c14_h c15_h]
++ [dclk dstrobe drst dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 dd8 dd9 dd10 dd11 dd12 dd13 dd14 dc1 dc2 dc3
++ dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15] to_digital
 actl [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dd14 dd13 dd12 dd11
-+ dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 drst dclk dstrobe] [dcode15 dcode14 dcode13 dcode12
++ dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 drst dclk dstrobe] [dctlrst dcode15 dcode14 dcode13 dcode12
 + dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
 + dctldone dcal dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4
 + dsel3 dsel2 dsel1 dtrim89 dtrim88 dtrim87 dtrim86 dtrim85 dtrim84 dtrim83 dtrim82 dtrim81
@@ -95,6 +133,7 @@ actl [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dd14 dd1
 + dtrim14 dtrim13 dtrim12 dtrim11 dtrim10 dtrim9 dtrim8 dtrim7 dtrim6 dtrim5 dtrim4 dtrim3
 + dtrim2 dtrim1 dtrim0] bench
 .model bench d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/calibrate_top.vvp"]
+abridge_reset [dctlrst] [ctlrst] to_analog
 abridge_out [dctldone dcal dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 dsel10 dsel11
 + dsel12 dsel13 dsel14 dsel15 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 dtrim6 dtrim7 dtrim8
 + dtrim9 dtrim10 dtrim11 dtrim12 dtrim13 dtrim14 dtrim15 dtrim16 dtrim17 dtrim18 dtrim19
@@ -117,19 +156,22 @@ abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dco
 + dcode11 dcode12 dcode13 dcode14 dcode15] [acode0 acode1 acode2 acode3 acode4 acode5 acode6
 + acode7 acode8 acode9 acode10 acode11 acode12 acode13 acode14 acode15] to_source
 
-.save v(half) v(rst_n) v(clk) v(ain) v(done) v(refl) v(refh)
+.save v(half) v(ctlrst) v(clk) v(ain) v(done) v(refl) v(refh)
 
 * The controller's d_cosim instance would cut trtol to 1 for the whole circuit, which doubles
 * the time points (doc/failures.md); keep the analog default.
 .option xtrtol=7
+.option klu
 
 .control
-tran 400p 1436n uic
-meas tran t_release when v(rst_n)=v(half) rise=1
+tran 400p 1124n uic
+shell python3 $ROOT/bhiroq/cpu_time.py
+* calibration counts from the controller's own reset release
+meas tran t_release when v(ctlrst)=v(half) rise=1
 meas tran t_done when v(done)=v(half) rise=1
 let cal_cycles = (t_done - t_release) / 4n
 print cal_cycles
-meas tran refl_pin avg v(refl) from=20n to=1430n
-meas tran refh_pin avg v(refh) from=20n to=1430n
+meas tran refl_pin avg v(refl) from=20n to=1120n
+meas tran refh_pin avg v(refh) from=20n to=1120n
 .endc
 .end

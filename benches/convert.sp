@@ -3,13 +3,14 @@ Bhiroq converter: start-up calibration, then a 200-cycle ramp at 250 MS/s
 * The bank is the schematic until it is drawn. Once it is, this deck includes the bank netlist
 * extracted in the same run and fails if that is missing (review case C2); not built yet.
 .include "../cells/bank.sp"
+.include "../cells/core.sp"
 .include "../cells/bhiroq.sp"
 
-* timeline: clock rises at 4 ns * n, reset released after the 2nd edge,
-* ramp over cycles 200 to 400 once calibration is done
+* timeline: clock rises at 4 ns * n, reset released after the 2nd edge, calibration done
+* at cycle 109, ramp over cycles 120 to 320
 .param tclk=4n
 .param trelease=9n
-.param tramp=800n
+.param tramp=480n
 
 * supply through 0.5 ohm of package and grid in VDD and again in VSS, the largest supply
 * impedance that the datasheet allows (review case C1). It ramps up in 2 ns and the
@@ -48,7 +49,8 @@ xdut ain refh refl clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 + trim54 trim55 trim56 trim57 trim58 trim59 trim60 trim61 trim62 trim63 trim64 trim65 trim66
 + trim67 trim68 trim69 trim70 trim71 trim72 trim73 trim74 trim75 trim76 trim77 trim78 trim79
 + trim80 trim81 trim82 trim83 trim84 trim85 trim86 trim87 trim88 trim89 sel1 sel2 sel3 sel4
-+ sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal ctldone bhiroq
++ sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal ctldone c1 c2 c3 c4 c5 c6 c7 c8
++ c9 c10 c11 c12 c13 c14 c15 bhiroq
 
 * output pins load
 cd0 d0 0 10f
@@ -69,11 +71,49 @@ cd14 d14 0 10f
 cdone done 0 10f
 
 * controller in Icarus, bridged with 100 ps edges
+* Latch and flip-flop outputs can move slowly near a tie, so they pass a Schmitt stage
+* (rising at 0.7 VDD, falling at 0.3 VDD) before a mid-rail bridge. An adc_bridge whose
+* in_low and in_high differ gives X in between, which Verilog counts as an edge.
+.model schmitt hyst(in_low={0.5*vdd} in_high={0.5*vdd} hyst={0.2*vdd} out_lower_limit=0
++ out_upper_limit={vdd} input_domain=0.01 fraction=TRUE)
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
-abridge_in [clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14] [dclk drst dd0 dd1 dd2
-+ dd3 dd4 dd5 dd6 dd7 dd8 dd9 dd10 dd11 dd12 dd13 dd14] to_digital
-actl [dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 drst dclk] [dctldone
+ahc1 c1 c1_h schmitt
+ahc2 c2 c2_h schmitt
+ahc3 c3 c3_h schmitt
+ahc4 c4 c4_h schmitt
+ahc5 c5 c5_h schmitt
+ahc6 c6 c6_h schmitt
+ahc7 c7 c7_h schmitt
+ahc8 c8 c8_h schmitt
+ahc9 c9 c9_h schmitt
+ahc10 c10 c10_h schmitt
+ahc11 c11 c11_h schmitt
+ahc12 c12 c12_h schmitt
+ahc13 c13 c13_h schmitt
+ahc14 c14 c14_h schmitt
+ahc15 c15 c15_h schmitt
+ahd0 d0 d0_h schmitt
+ahd1 d1 d1_h schmitt
+ahd2 d2 d2_h schmitt
+ahd3 d3 d3_h schmitt
+ahd4 d4 d4_h schmitt
+ahd5 d5 d5_h schmitt
+ahd6 d6 d6_h schmitt
+ahd7 d7 d7_h schmitt
+ahd8 d8 d8_h schmitt
+ahd9 d9 d9_h schmitt
+ahd10 d10 d10_h schmitt
+ahd11 d11 d11_h schmitt
+ahd12 d12 d12_h schmitt
+ahd13 d13 d13_h schmitt
+ahd14 d14 d14_h schmitt
+abridge_in [clk rst_n c1_h c2_h c3_h c4_h c5_h c6_h c7_h c8_h c9_h c10_h c11_h c12_h c13_h c14_h
++ c15_h d0_h d1_h d2_h d3_h d4_h d5_h d6_h d7_h d8_h d9_h d10_h d11_h d12_h d13_h d14_h] [dclk drst
++ dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15 dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7
++ dd8 dd9 dd10 dd11 dd12 dd13 dd14] to_digital
+actl [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dd14 dd13 dd12 dd11 dd10
++ dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 drst dclk] [dctldone
 + dcal dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3
 + dsel2 dsel1 dtrim89 dtrim88 dtrim87 dtrim86 dtrim85 dtrim84 dtrim83 dtrim82 dtrim81 dtrim80
 + dtrim79 dtrim78 dtrim77 dtrim76 dtrim75 dtrim74 dtrim73 dtrim72 dtrim71 dtrim70 dtrim69
@@ -105,22 +145,24 @@ abridge_out [dctldone dcal dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9
 + trim87 trim88 trim89] to_analog
 
 .save v(half) v(rst_n) v(clk) v(ain) v(done) i(vvdd) i(vrefh)
-+ v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.c8) v(xdut.c9) v(xdut.c10) v(xdut.c11) v(xdut.c12) v(xdut.c13) v(xdut.c14) v(xdut.c15)
++ v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15)
 
 * The controller's d_cosim instance would cut trtol to 1 for the whole circuit, which doubles
 * the time points (doc/failures.md); keep the analog default.
 .option xtrtol=7
+.option klu
 
 .control
-tran 400p 1612n uic
-* the CPU time of the transient, for seconds_per_cycle
-rusage time
+tran 400p 1292n uic
+* CPU time of ngspice for seconds_per_cycle, read from the process because rusage
+* reports elapsed time
+shell python3 $ROOT/bhiroq/cpu_time.py
 meas tran t_release when v(rst_n)=v(half) rise=1
 meas tran t_done when v(done)=v(half) rise=1
 let cal_cycles = (t_done - t_release) / 4n
 print cal_cycles
 wrdata supply.txt i(vvdd)
 wrdata reference.txt i(vrefh)
-wrdata latches.txt v(clk) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.c8) v(xdut.c9) v(xdut.c10) v(xdut.c11) v(xdut.c12) v(xdut.c13) v(xdut.c14) v(xdut.c15)
+wrdata latches.txt v(clk) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15)
 .endc
 .end

@@ -25,6 +25,8 @@ vph1b ph1b0 0 {vdd}
 vph2 ph20 0 {vdd}
 vph2b ph2b0 0 0
 vlat lat0 0 0
+vph2l ph2l0 0 {vdd}
+vph2lb ph2lb0 0 0
 r1 ph1e0 ph1e 20
 r2 ph1eb0 ph1eb 20
 r3 ph10 ph1 20
@@ -32,6 +34,8 @@ r4 ph1b0 ph1b 20
 r5 ph20 ph2 20
 r6 ph2b0 ph2b 20
 r7 lat0 lat 20
+r8 ph2l0 ph2l 20
+r9 ph2lb0 ph2lb 20
 
 * trim code 10000, h clear
 vb4 b4 0 {vdd}
@@ -44,13 +48,17 @@ vcal cal 0 0
 vsel sel 0 0
 
 * slice in evaluation
-xs vs tk tdn tup b0 b1 b2 b3 b4 b5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b lat c vsupply 0 slice
+xs vs tk tdn tup b0 b1 b2 b3 b4 b5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c vsupply 0 slice
 cc c 0 3f
 
 * An inductor holds the open FG at the trip point, because it is a DC short and noiseless.
 * With a 1 Tohm resistor instead, the operating point left the FG 0.4 V away from OUT. At
 * 1 kHz the inductor is 6 Tohm, so the FG is free across the band.
 lbias xs.out1 xs.fg 1e9
+
+* The latch gates float in evaluation, so inductors to VSS hold them at their reset level.
+lgatep xs.inp 0 1e12
+lgaten xs.inn 0 1e12
 
 * reset-state neighbours for the capacitance slices
 vtdnr tdnr0 0 0.5625
@@ -77,15 +85,19 @@ r4r ph1br0 ph1br 20
 r5r ph2r0 ph2r 20
 r6r ph2br0 ph2br 20
 r7r lat0 latr 20
+vph2lr ph2lr0 0 0
+vph2lbr ph2lbr0 0 {vdd}
+r8r ph2lr0 ph2lr 20
+r9r ph2lbr0 ph2lbr 20
 
 * gamma: output held at the trip point, FG free
-xgamma vsr tkr tdnr tupr b0 b1 b2 b3 b4 b5 cal sel ph1r ph1br ph1er ph1ebr ph2r ph2br latr cg vsupply 0 slice
+xgamma vsr tkr tdnr tupr b0 b1 b2 b3 b4 b5 cal sel ph1r ph1br ph1er ph1ebr ph2r ph2br ph2lr ph2lbr latr cg vsupply 0 slice
 cgc cg 0 3f
 egamma xgamma.out1 0 xs.out1 0 1
 lgamma xgamma.out1 xgamma.fg 1e9
 
 * Cin: FG and output held, the FG current gives the capacitance to the driven plates
-xcap vsr tkr tdnr tupr b0 b1 b2 b3 b4 b5 cal sel ph1r ph1br ph1er ph1ebr ph2r ph2br latr cc2 vsupply 0 slice
+xcap vsr tkr tdnr tupr b0 b1 b2 b3 b4 b5 cal sel ph1r ph1br ph1er ph1ebr ph2r ph2br ph2lr ph2lbr latr cc2 vsupply 0 slice
 ccc cc2 0 3f
 ecapout xcap.out1 0 xs.out1 0 1
 ecapfg fgheld 0 xs.out1 0 1
@@ -96,14 +108,14 @@ btemperature temperature 0 v=temper
 .control
 let k_boltzmann = 1.380649e-23
 let f_cap = 1e6
-let t_eval = 1.85e-9
+let t_eval = 1.3e-9
 
 * find the evaluation bias
 op
 let temp_c = v(temperature)
 let supply = v(vsupply)
 let vm = v(xs.out1)
-let out2 = v(xs.out2)
+let inn = v(xs.inn)
 let fg_offset = v(xs.fg) - v(xs.out1)
 set supply_text = "$&supply"
 set bias_plot = $curplot
@@ -127,13 +139,13 @@ ac lin 1 $&f_cap $&f_cap
 let ctk = mag(i(vfgcurrent)) / (2 * pi * f_cap * mag(v(tkr)))
 set evaluation_plot = $curplot
 
-* find the gain from TK to the latch input
+* find the gain from TK to the latch gates
 alter @vtkr[acmag] = 0
 alter @vtk[acmag] = 1
 ac dec 20 1k 10g
-let gain = mag(v(xs.out1) - v(xs.out2))
+let gain = mag(v(xs.inp) - v(xs.inn))
 let gain_dc = gain[0]
-let gain_db = db(gain / gain_dc)
+let gain_db = db(gain / vecmax(gain))
 let f_3db = 0
 meas ac f_3db when gain_db=-3 fall=1
 set gain_plot = $curplot
@@ -141,14 +153,16 @@ set gain_plot = $curplot
 * This is an estimate. ngspice has no periodic noise analysis, so the evaluation stage runs
 * in .noise at its evaluation operating point, and the kT/C that is frozen on the FG when
 * the access switch opens is added from the measured capacitances.
-noise v(xs.out1, xs.out2) vtk dec 20 1k 10g
+noise v(xs.inp, xs.inn) vtk dec 20 1k 10g
 set noise_plot = $curplot
 
 * step TK and read the output when LAT rises
 alter @lbias[inductance] = 1
 alter @lgamma[inductance] = 1
+alter @lgatep[inductance] = 1
+alter @lgaten[inductance] = 1
 tran 5p 2.2n
-let out_diff = v(xs.out1) - v(xs.out2)
+let out_diff = v(xs.inp) - v(xs.inn)
 let step_in = v(tk0) - v(tk1)
 let t_decide = 0.2e-9 + t_eval
 let out_before = 0
@@ -188,7 +202,7 @@ if failures > 0
 end
 
 * The output noise is integrated from 1 kHz to 10 GHz and referred to the input by the gain
-* that a step reaches when LAT rises, 1.85 ns after PH2, because the stages have not settled
+* that a step reaches when LAT rises, 1.3 ns after PH2, because the stages have not settled
 * by then (f_3db is printed). The band holds all of the output noise and overstates it: the
 * latch fires before the output reaches its stationary variance, the auto-zero cancels
 * flicker noise below the clock rate, and leakage and gate current noise integrate on the
@@ -211,9 +225,9 @@ let ctk_ff = {$evaluation_plot}.ctk * 1e15
 let gain_dc = {$gain_plot}.gain_dc
 let f_3db_mhz = f_3db * 1e-6
 let vm = {$bias_plot}.vm
-let out2 = {$bias_plot}.out2
+let inn = {$bias_plot}.inn
 
-print temp_c vm out2
+print temp_c vm inn
 print gain_dc f_3db_mhz gain_step
 print cin_ff cts_ff ctk_ff gamma input_share
 print evaluation_mv sampled_mv

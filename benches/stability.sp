@@ -13,12 +13,14 @@ vb5 b5 0 0
 vcal cal 0 0
 vsel sel 0 0
 
-* reset phases: access switch and VS switch on, latch strobed
+* reset phases: access switch and VS switch on, latch in reset
 vph1 ph10 0 {vdd}
 vph1b ph1b0 0 0
 vph2 ph20 0 0
 vph2b ph2b0 0 {vdd}
-vlat lat0 0 {vdd}
+vph2l ph2l0 0 0
+vph2lb ph2lb0 0 {vdd}
+vlat lat0 0 0
 vph1e ph1e0 0 {vdd}
 vph1eb ph1eb0 0 0
 
@@ -43,7 +45,9 @@ r4 ph2b0 ph2b 20
 r5 lat0 lat 20
 r6 ph1e0 ph1e 20
 r7 ph1eb0 ph1eb 20
-xclosed vs tk tdn tup b0 b1 b2 b3 b4 b5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b lat c vsupply 0 slice
+r8 ph2l0 ph2l 20
+r9 ph2lb0 ph2lb 20
+xclosed vs tk tdn tup b0 b1 b2 b3 b4 b5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c vsupply 0 slice
 cc c 0 3f
 ifg 0 xclosed.fg dc 0 ac 0
 iout 0 xclosed.out1 dc 0 ac 0
@@ -61,17 +65,17 @@ r4o ph2b0 ph2bo 20
 r5o lat0 lato 20
 r6o open0 ph1eo 20
 r7o openb0 ph1ebo 20
-xopen vso tko tdno tupo b0 b1 b2 b3 b4 b5 cal sel ph1o ph1bo ph1eo ph1ebo ph2o ph2bo lato co vsupply 0 slice
+r8o ph2l0 ph2lo 20
+r9o ph2lb0 ph2lbo 20
+xopen vso tko tdno tupo b0 b1 b2 b3 b4 b5 cal sel ph1o ph1bo ph1eo ph1ebo ph2o ph2bo ph2lo ph2lbo lato co vsupply 0 slice
 cco co 0 3f
 lopen xopen.out1 xopen.fg 1e9
 ifgo 0 xopen.fg dc 0 ac 0
 iouto 0 xopen.out1 dc 0 ac 0
 
-* The regenerative latch and its set-reset hold are bistable by design and sit decided in
-* reset, so they form no linear loop to judge. Both latches start decided (op low) to keep
-* the operating point off the metastable state. The gain stage, trim DAC and plate switches
-* close no loop, so the FG inverter and its access switch form the only loop in reset.
-.nodeset v(xclosed.xlatch.op)=0 v(xclosed.xlatch.on)=1.2 v(xopen.xlatch.op)=0 v(xopen.xlatch.on)=1.2
+* The latch sits in reset with its gates held at VSS, and its set-reset hold closes no loop
+* through the comparator. The trim DAC and the plate switches close no loop either, so the FG
+* inverter and its access switch form the only loop in reset.
 
 .control
 * bias, both slices at the trip point
@@ -79,7 +83,7 @@ op
 let supply = v(vsupply)
 let vm = v(xclosed.out1)
 let open_offset_mv = (v(xopen.fg) - v(xclosed.fg)) * 1e3
-let latch_low = v(xclosed.xlatch.op) / supply
+let latch_low = max(v(xclosed.xlatch.op), v(xclosed.xlatch.on)) / supply
 set bias_plot = $curplot
 
 * current into FG
@@ -158,7 +162,7 @@ if abs(open_offset_mv) > 1
   let failures = failures + 1
 end
 if latch_low > 0.1
-  echo error: the latch did not start decided
+  echo error: the latch is not in reset
   let failures = failures + 1
 end
 if failures > 0

@@ -3,15 +3,18 @@ Comparator reset from either rail
 
 vsupply vsupply 0 {vdd}
 
-* phases from ideal-edged sources, CLK high (reset) from t = 0, 4 ns period
-* The clock generator is left out to fix the first reset phase at its normal length.
-vph1e ph1e0 0 pulse({vdd} 0 2.03n 40p 40p 2.19n 4n)
-vph1eb ph1eb0 0 pulse(0 {vdd} 2.03n 40p 40p 2.19n 4n)
-vph1 ph10 0 pulse({vdd} 0 2.08n 40p 40p 2.14n 4n)
-vph1b ph1b0 0 pulse(0 {vdd} 2.08n 40p 40p 2.14n 4n)
-vph2 ph20 0 pulse(0 {vdd} 2.13n 40p 40p 2.0n 4n)
-vph2b ph2b0 0 pulse({vdd} 0 2.13n 40p 40p 2.0n 4n)
-vlat lat0 0 pulse(0 {vdd} 0 40p 40p 2.0n 4n)
+* phases from ideal-edged sources, 4 ns period
+* The clock generator is left out, so the first reset phase has its normal length. The
+* converter's timing is shifted 0.25 ns earlier to start the bench in reset.
+vph1e ph1e0 0 pulse({vdd} 0 2.35n 40p 40p 1.61n 4n)
+vph1eb ph1eb0 0 pulse(0 {vdd} 2.35n 40p 40p 1.61n 4n)
+vph1 ph10 0 pulse({vdd} 0 2.40n 40p 40p 1.56n 4n)
+vph1b ph1b0 0 pulse(0 {vdd} 2.40n 40p 40p 1.56n 4n)
+vph2 ph20 0 pulse(0 {vdd} 2.50n 40p 40p 1.33n 4n)
+vph2b ph2b0 0 pulse({vdd} 0 2.50n 40p 40p 1.33n 4n)
+vph2l ph2l0 0 pulse(0 {vdd} 3.30n 40p 40p 0.53n 4n)
+vph2lb ph2lb0 0 pulse({vdd} 0 3.30n 40p 40p 0.53n 4n)
+vlat lat0 0 pulse(0 {vdd} 3.80n 40p 40p 0.96n 4n)
 
 * taps and held input
 vtdn tdn0 0 0.5625
@@ -41,8 +44,10 @@ r3l ph10 ph1l 20
 r4l ph1b0 ph1bl 20
 r5l ph20 ph2l 20
 r6l ph2b0 ph2bl 20
+r8l ph2l0 ph2ll 20
+r9l ph2lb0 ph2lbl 20
 r7l lat0 latl 20
-xlow vsl tkl tdnl tupl b0 b1 b2 b3 b4 b5 cal sel ph1l ph1bl ph1el ph1ebl ph2l ph2bl latl cl vsupply 0 slice
+xlow vsl tkl tdnl tupl b0 b1 b2 b3 b4 b5 cal sel ph1l ph1bl ph1el ph1ebl ph2l ph2bl ph2ll ph2lbl latl cl vsupply 0 slice
 ccl cl 0 3f
 
 * slice with its FG starting at VDD
@@ -57,8 +62,10 @@ r3h ph10 ph1h 20
 r4h ph1b0 ph1bh 20
 r5h ph20 ph2h 20
 r6h ph2b0 ph2bh 20
+r8h ph2l0 ph2lh 20
+r9h ph2lb0 ph2lbh 20
 r7h lat0 lath 20
-xhigh vsh tkh tdnh tuph b0 b1 b2 b3 b4 b5 cal sel ph1h ph1bh ph1eh ph1ebh ph2h ph2bh lath ch vsupply 0 slice
+xhigh vsh tkh tdnh tuph b0 b1 b2 b3 b4 b5 cal sel ph1h ph1bh ph1eh ph1ebh ph2h ph2bh ph2lh ph2lbh lath ch vsupply 0 slice
 cch ch 0 3f
 
 * start each FG at a rail
@@ -68,7 +75,7 @@ cch ch 0 3f
 
 .control
 * run seven cycles
-tran 5p 26.2n
+tran 5p 27n
 
 let supply = -1
 meas tran supply find v(vsupply) at=1n

@@ -19,7 +19,7 @@ CODE_BASE = 0.2
 CODE_STEP = 0.8 / 65536
 TAP_BASE_CODE = 8192
 TAP_STEP_CODES = 3072
-WINDOW_CODES = {"pre": 4608, "post": 3072}
+WINDOW_CODES = {"pre": 4608, "post": 3072, "conv": 3840, "cal": 3840}
 
 FIGURE_DECIMALS = 6
 
@@ -83,15 +83,15 @@ class Trim:
     h: int
 
 
-ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = (\S+)")
+CPU_TIME = re.compile(r"ngspice cpu seconds: (\S+)")
 LADDER_END = re.compile(r"(refl_pin|refh_pin)\s*=\s*(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+)?")
 
 
-def read_volts(text, where):
+def read_number(text, where, what):
     try:
         return float(text)
     except ValueError:
-        raise MeasureError(f"{where}: unreadable ladder end voltage {text!r}") from None
+        raise MeasureError(f"{where}: unreadable {what} {text!r}") from None
 
 
 @dataclass
@@ -102,11 +102,11 @@ class RunLog:
     words: list = field(default_factory=list)
     done_cycle: int | None = None
     finished_cycle: int | None = None
-    analysis_seconds: float | None = None
+    cpu_seconds: float | None = None
     ladder_ends: dict = field(default_factory=dict)
 
 
-BISECT = re.compile(r"bisect (pre|post) level=(\d+) lo=(\d+) hi=(\d+)")
+BISECT = re.compile(r"bisect (pre|post|conv|cal) level=(\d+) lo=(\d+) hi=(\d+)")
 BISECT_FINISHED = re.compile(r"bisect finished cycle=(\d+)")
 TRIM = re.compile(r"trim level=(\d+) code=(\d+) h=([01])")
 WORD = re.compile(r"word cycle=(\d+) d=([01xzXZ]+)")
@@ -173,10 +173,10 @@ def read_run_log(path):
             log.words.append(read_word(match, where))
         elif (match := DONE.fullmatch(text)) and log.done_cycle is None:
             log.done_cycle = int(match[1])
-        elif match := ANALYSIS_TIME.fullmatch(text):
-            log.analysis_seconds = float(match[1])
+        elif match := CPU_TIME.fullmatch(text):
+            log.cpu_seconds = read_number(match[1], where, "CPU time")
         elif match := LADDER_END.fullmatch(text):
-            log.ladder_ends[match[1]] = read_volts(match[2], where)
+            log.ladder_ends[match[1]] = read_number(match[2], where, "ladder end voltage")
     return log
 
 
@@ -458,11 +458,14 @@ def marked(volts, record):
     return f"{volts * 1e3:8.3f}{'*' if record.saturated else ' '}"
 
 
-def calibrate(args):
-    folder = run_folder(args.run_dir)
-    log = load_log(folder)
+def seconds_per_cycle(log, cycles):
+    if log.cpu_seconds is None:
+        raise MeasureError("the run log gives no CPU time of ngspice")
+    return log.cpu_seconds / cycles
 
-    # ladder ends: given, else as the run measured them at the pins, else ideal
+
+def ladder_ends(args, log):
+    """REFL and REFH: given, else as the run measured them at the pins, else ideal."""
     refl, refh = 0.3, 0.9
     if args.refs:
         refl, refh = args.refs
@@ -473,9 +476,16 @@ def calibrate(args):
         refl, refh = log.ladder_ends["refl_pin"], log.ladder_ends["refh_pin"]
     if not refh > refl:
         raise MeasureError(f"ladder ends {refl:g} {refh:g}: REFH must be above REFL")
+    say(f"  taps of a ladder from {refl * 1e3:.3f} to {refh * 1e3:.3f} mV, LSB {(refh - refl) / 16 * 1e3:.4f} mV")
+    return refl, refh
+
+
+def calibrate(args):
+    folder = run_folder(args.run_dir)
+    log = load_log(folder)
+    refl, refh = ladder_ends(args, log)
     lsb = (refh - refl) / 16
     taps = ladder_taps(refl, refh)
-    say(f"  taps of a ladder from {refl * 1e3:.3f} to {refh * 1e3:.3f} mV, LSB {lsb * 1e3:.4f} mV")
 
     # levels of both phases
     pre_records = phase_bisections(log.bisections, "pre")
@@ -503,11 +513,46 @@ def calibrate(args):
             say(f"  {record.phase} level {record.level} saturated at {record.threshold * 1e3:.3f} mV")
     say()
 
-    return {
+    figures = {
         "thr_err_mv": worst_threshold_error_mv(post, taps),
         "pretrim_err_mv": worst_threshold_error_mv(pre, taps),
         "dnl_lsb": worst_dnl_lsb(post, lsb),
         "missing_codes": missing_codes(post),
+        "saturated_levels": len(saturated),
+    }
+    if args.cycles:
+        figures["seconds_per_cycle"] = seconds_per_cycle(log, args.cycles)
+    return figures
+
+
+def conversion_against_calibration(args):
+    folder = run_folder(args.run_dir)
+    log = load_log(folder)
+    taps = ladder_taps(*ladder_ends(args, log))
+
+    # The calibration input is the loaded tap plus the bench's offset, which the
+    # record gives as a code about the ideal tap.
+    conv_records = phase_bisections(log.bisections, "conv")
+    cal_records = phase_bisections(log.bisections, "cal")
+    conv = np.array([record.threshold for record in conv_records])
+    cal = np.array([record.threshold - tap_volts(record.level) for record in cal_records]) + taps
+    difference = conv - cal
+    saturated = [record for record in saturated_bisections(log.bisections) if record.phase in ("conv", "cal")]
+
+    say()
+    say("level   tap mV   conv mV    cal mV   conv - cal mV")
+    for index, k in enumerate(LEVELS):
+        say(f"{k:5d}  {taps[index] * 1e3:7.2f} {marked(conv[index], conv_records[index])} "
+            f"{marked(cal[index], cal_records[index])}  {difference[index] * 1e3:+8.3f}")
+    if saturated:
+        say("(*) the bisection ended at its window edge, so the level lies at or beyond it")
+    say()
+
+    worst = int(np.argmax(np.abs(difference)))
+    return {
+        "conv_cal_mv": abs(difference[worst]) * 1e3,
+        "conv_cal_level": LEVELS[worst],
+        "conv_pretrim_mv": float(np.max(np.abs(conv - taps))) * 1e3,
         "saturated_levels": len(saturated),
     }
 
@@ -567,9 +612,7 @@ def convert(args):
         figures["capture_margin_ns"] = capture.margin * 1e9
         figures["decision_delay_ns"] = capture.decision_delay * 1e9
     if args.cycles:
-        if log.analysis_seconds is None:
-            raise MeasureError("the run log gives no total analysis time")
-        figures["seconds_per_cycle"] = log.analysis_seconds / args.cycles
+        figures["seconds_per_cycle"] = seconds_per_cycle(log, args.cycles)
 
     # table per code
     say()
@@ -595,12 +638,16 @@ def build_parser():
     benches = parser.add_subparsers(dest="bench", required=True)
 
     calibrate_parser = benches.add_parser("calibrate", help="threshold errors, DNL and missing codes")
-    calibrate_parser.add_argument("run_dir", nargs="?", metavar="RUNDIR",
+    convcal_parser = benches.add_parser("convcal", help="threshold in conversion against calibration")
+    for level_parser in (calibrate_parser, convcal_parser):
+        level_parser.add_argument("run_dir", nargs="?", metavar="RUNDIR",
                                   help="folder holding run.log (default $SIGNOFF_DIR)")
-    calibrate_parser.add_argument("--refs", nargs=2, type=float, metavar=("REFL", "REFH"),
+        level_parser.add_argument("--refs", nargs=2, type=float, metavar=("REFL", "REFH"),
                                   help="ladder ends in volts: taps and LSB of an ideal ladder between them")
-    calibrate_parser.add_argument("--pin-refs", action="store_true",
+        level_parser.add_argument("--pin-refs", action="store_true",
                                   help="take the ladder ends from the refl_pin and refh_pin lines of the run log")
+    calibrate_parser.add_argument("--cycles", type=int, metavar="N",
+                                  help="clock cycles simulated, for seconds_per_cycle")
 
     convert_parser = benches.add_parser("convert", help="ramp codes, supply power and ladder current")
     convert_parser.add_argument("run_dir", nargs="?", metavar="RUNDIR",
@@ -622,11 +669,14 @@ def build_parser():
     return parser
 
 
+BENCHES = {"calibrate": calibrate, "convert": convert, "convcal": conversion_against_calibration}
+
+
 def main(argv=None):
     args = build_parser().parse_args(argv)
     say(f"measure {args.bench}")
     try:
-        figures = calibrate(args) if args.bench == "calibrate" else convert(args)
+        figures = BENCHES[args.bench](args)
     except (MeasureError, OSError) as error:
         print(f"measure {args.bench}: error: {error}", file=sys.stderr, flush=True)
         return 1

@@ -1,130 +1,128 @@
 * Clock phase generator
-.subckt clkgen CLK PH1E PH1EB PH1 PH1B PH2 PH2B LAT VDD VSS
+.subckt clkgen CLK RST_N PH1E PH1EB PH1 PH1B PH2 PH2B PH2L PH2LB LAT VDD VSS
 
-* input buffer
-xinn clk_i CLK VSS VSS sg13_lv_nmos w=5u l=0.13u ng=4 $ drives the splitter and, through its pass gate, clk_c
-xinp clk_i CLK VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ twice the n width for equal edges
+* fast clock ramp for the sample instant and its lagging copy for PH1
+xrfast CLK ramp_fast VSS rppd w=0.5u l=5.5u $ with xcfast, PH1E falls 0.65 ns after CLK at typical
+xcfast ramp_fast VSS cap_cmim w=8.2u l=8.2u $ 100 fF, an RC tracks the corners better than gates
+xrlag ramp_fast ramp_lag VSS rppd w=0.5u l=1u $ PH1 falls 62 ps after PH1E at typical
 
-* clock splitter, the pass gate matches the inverter delay
-xckn clk_t clk_i VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 $ drives about 50 fF of gates
-xckp clk_t clk_i VDD VDD sg13_lv_pmos w=8u l=0.13u ng=6 $ twice the n width
-xcbn clk_i VDD clk_c VSS sg13_lv_nmos w=4u l=0.13u ng=4 $ always on, as wide as the inverter
-xcbp clk_i VSS clk_c VDD sg13_lv_pmos w=8u l=0.13u ng=6 $ always on, as wide as the inverter
+* Late ramp, two poles from the clock. The shunt sets its mean near the late threshold, so the
+* crossing moves with the clock phase more than with the RC corner.
+xrslow CLK ramp VSS rppd w=0.5u l=24u $ first pole, PH2L leads LAT by 0.47 to 0.59 ns over the corners
+xcslow ramp VSS cap_cmim w=8.2u l=8.2u $ 100 fF
+xrlate ramp ramp_late VSS rppd w=0.5u l=16u $ second pole
+xclate ramp_late VSS cap_cmim w=8.2u l=8.2u $ 100 fF
+xrshunt ramp_late VSS VSS rppd w=0.5u l=212u $ mean near 0.4 VDD, 198u left PH2L 0.63 ns ahead at fast
 
-* evaluate hold after LAT, two equal stages on each rail so rise and fall delays add up alike
-xdtan late_ta clk_t VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ sets about 45 ps of extra hold
-xdtap late_ta clk_t VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ twice the n width
-xdtbn late_t late_ta VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ same as the first stage
-xdtbp late_t late_ta VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ same as the first stage
-xdcan late_ca clk_c VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ same chain on the complement
-xdcap late_ca clk_c VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ twice the n width
-xdcbn late_c late_ca VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ same as the first stage
-xdcbp late_c late_ca VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ same as the first stage
+* access cut, clock low and fast ramp below threshold
+xcap1 cut_access_p CLK VDD VDD sg13_lv_pmos w=8u l=0.13u $ series stack four times the n for a 0.4 VDD threshold
+xcap2 cut_access ramp_fast cut_access_p VDD sg13_lv_pmos w=8u l=0.13u $ as xcap1
+xcan1 cut_access CLK VSS VSS sg13_lv_nmos w=2u l=0.13u $ clears the cut within 60 ps of CLK rising
+xcan2 cut_access ramp_fast VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ sets the threshold with xcap2
 
-* latch strobe, straight from the pin so it leads every phase
-* LAT ends about 0.3 ns after PH1 rises, not at the falling clock edge: the precharge kicks
-* the comparator outputs, and the floating gates must recover from it before the sample.
-xlen1 lat_e1 PH1 VDD VSS sg13g2_dlygate4sd1_1
-xlen2 lat_en lat_e1 VDD VSS sg13g2_inv_1
-xlpn1 lat_m CLK lat_s VSS sg13_lv_nmos w=7u l=0.13u ng=4 $ series pair, twice the width
-xlpn2 lat_s lat_en VSS VSS sg13_lv_nmos w=7u l=0.13u ng=4 $ series pair, twice the width
-xlpp1 lat_m CLK VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 $ drive of a 3.5/7 inverter
-xlpp2 lat_m lat_en VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 $ drive of a 3.5/7 inverter
-xldn LAT lat_m VSS VSS sg13_lv_nmos w=10u l=0.13u ng=6 $ 165 fF in about 65 ps
-xldp LAT lat_m VDD VDD sg13_lv_pmos w=22u l=0.13u ng=12 $ rise as fast as fall
+* sample cut, the same on the lagging ramp
+xcsp1 cut_sample_p CLK VDD VDD sg13_lv_pmos w=8u l=0.13u $ same as xcap1
+xcsp2 cut_sample ramp_lag cut_sample_p VDD sg13_lv_pmos w=8u l=0.13u $ same as xcap2
+xcsn1 cut_sample CLK VSS VSS sg13_lv_nmos w=2u l=0.13u $ same as xcan1
+xcsn2 cut_sample ramp_lag VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ same as xcan2
 
-* Each rail waits on its own phases at the driver outputs, so the non-overlap holds at the
-* loads. Take these feedback taps from the far end of the column wires in layout.
+* access phase, on unless cut or evaluating, forced on in reset
+xacp1 access_p cut_access VDD VDD sg13_lv_pmos w=8u l=0.13u $ PH2 off to PH1E on 79 ps at typical, 105 at slow
+xacp2 access evaluate access_p VDD sg13_lv_pmos w=8u l=0.13u $ as xacp1
+xacp3 access run VDD VDD sg13_lv_pmos w=1u l=0.13u $ only holds the phase in reset
+xacn1 access cut_access access_n VSS sg13_lv_nmos w=4u l=0.13u $ half the series p, drives the 15u buffer
+xacn2 access evaluate access_n VSS sg13_lv_nmos w=4u l=0.13u $ as xacn1
+xacn3 access_n run VSS VSS sg13_lv_nmos w=4u l=0.13u $ as xacn1
 
-* PH1E on: clock high and PH2 low
-xeon1 e_on clk_c VSS VSS sg13_lv_nmos w=1u l=0.13u $ drive of a 1/2 inverter
-xeon2 e_on PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u $ drive of a 1/2 inverter
-xeop1 e_on1 clk_c VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ series pair, twice the width
-xeop2 e_on PH2 e_on1 VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ series pair, twice the width
+* sample phase, the same on the sample cut
+xsap1 sample_p cut_sample VDD VDD sg13_lv_pmos w=12u l=0.13u $ also drives evaluate, PH2 off to PH1 on 99 ps at typical
+xsap2 sample evaluate sample_p VDD sg13_lv_pmos w=12u l=0.13u $ as xsap1
+xsap3 sample run VDD VDD sg13_lv_pmos w=1u l=0.13u $ only holds the phase in reset
+xsan1 sample cut_sample sample_n VSS sg13_lv_nmos w=6u l=0.13u $ half the series p
+xsan2 sample evaluate sample_n VSS sg13_lv_nmos w=6u l=0.13u $ as xsan1
+xsan3 sample_n run VSS VSS sg13_lv_nmos w=6u l=0.13u $ as xsan1
 
-* PH1E off: dual gate on the complement
-xeoffn1 e_off clk_t e_off1 VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ series pair, twice the width
-xeoffn2 e_off1 PH2B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ series pair, twice the width
-xeoffp1 e_off clk_t VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ drive of a 1/2 inverter
-xeoffp2 e_off PH2B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ drive of a 1/2 inverter
+* evaluate phase, clock low and sample phase off
+xevp1 evaluate_p CLK VDD VDD sg13_lv_pmos w=16u l=0.13u $ PH1 off to PH2 on 76 ps at typical, 103 at slow
+xevp2 evaluate sample evaluate_p VDD sg13_lv_pmos w=16u l=0.13u $ as xevp1
+xevn1 evaluate CLK VSS VSS sg13_lv_nmos w=6u l=0.13u $ PH2 held 99 ps after LAT rises at typical
+xevn2 evaluate sample VSS VSS sg13_lv_nmos w=4u l=0.13u $ only acts in reset
 
-* PH1 on: clock or PH1E high, and PH2 low
-* e_m leads PH1E by one driver delay, which the PH1 driver adds back, so the lead over PH1E is
-* this gate plus its predriver.
-xson1 s_on1 clk_c VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ series pair, twice the width
-xson2 s_on e_m s_on1 VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ series pair, twice the width
-xson3 s_on PH2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ drive of a 1.5/3 inverter
-xsop1 s_on2 clk_c VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ in series with the third input
-xsop2 s_on2 e_m VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ in series with the third input
-xsop3 s_on PH2 s_on2 VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ series, twice the width
+* late window, open while the late ramp is below an n-leaning threshold
+xlsp late_open ramp_late VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ n twice the p, trips at 0.41 to 0.44 VDD over the corners
+xlsn late_open ramp_late VSS VSS sg13_lv_nmos w=3u l=0.13u $ as xlsp
+xlgp late_gain late_open VDD VDD sg13_lv_pmos w=1u l=0.13u $ light load on the sensor, the pair cut the lead spread from 0.23 to 0.12 ns
+xlgn late_gain late_open VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ half the p
+xlhp late_sharp late_gain VDD VDD sg13_lv_pmos w=3u l=0.13u $ drives the late gate
+xlhn late_sharp late_gain VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ half the p
 
-* PH1 off: dual gate on the complement
-xsoffn1 s_off1 clk_t VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ in series with the third input
-xsoffn2 s_off1 eb_m VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ in series with the third input
-xsoffn3 s_off PH2B s_off1 VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ series, twice the width
-xsoffp1 s_off2 clk_t VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ series pair, twice the width
-xsoffp2 s_off eb_m s_off2 VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ series pair, twice the width
-xsoffp3 s_off PH2B VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ drive of a 1.5/3 inverter
+* late evaluate, active low
+xlap1 late_b late_sharp VDD VDD sg13_lv_pmos w=3u l=0.13u $ drives the late split and its 18u drivers
+xlap2 late_b evaluate VDD VDD sg13_lv_pmos w=4u l=0.13u $ PH2L falls 28 ps after PH2 at typical
+xlan1 late_b late_sharp late_n VSS sg13_lv_nmos w=3u l=0.13u $ as xlap1
+xlan2 late_n evaluate VSS VSS sg13_lv_nmos w=4u l=0.13u $ as xlap2
 
-* PH2 on: late clock low and PH1 low
-xvon1 v_on late_t VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ wider than its partner so PH2 falls with PH2B
-xvon2 v_on PH1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ drive of a 1.5/3 inverter
-xvop1 v_on1 late_t VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ series pair, twice the width
-xvop2 v_on PH1 v_on1 VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ series pair, twice the width
+* strobe window, a ramp of the inverted clock that closes LAT
+xckbp clock_b CLK VDD VDD sg13_lv_pmos w=2u l=0.13u $ drives only the strobe ramp
+xckbn clock_b CLK VSS VSS sg13_lv_nmos w=1u l=0.13u $ half the p
+xrst1 clock_b strobe_ramp1 VSS rppd w=0.5u l=4u $ with xrst2, LAT high 0.96 ns at typical
+xcst1 strobe_ramp1 VSS cap_cmim w=8.2u l=8.2u $ 100 fF
+xrst2 strobe_ramp1 strobe_ramp VSS rppd w=0.5u l=4u $ second pole
+xcst2 strobe_ramp VSS cap_cmim w=8.2u l=8.2u $ 100 fF
+xrsts strobe_ramp VSS VSS rppd w=0.5u l=160u $ mean near the window threshold, as on the late ramp
+xwcp window_b strobe_ramp VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ same threshold as xlsp
+xwcn window_b strobe_ramp VSS VSS sg13_lv_nmos w=3u l=0.13u $ as xwcp
+xwip window window_b VDD VDD sg13_lv_pmos w=2u l=0.13u $ sharpens the window for the strobe gate
+xwin window window_b VSS VSS sg13_lv_nmos w=1u l=0.13u $ half the p
 
-* PH2 off: dual gate on the complement
-xvoffn1 v_off late_c v_off1 VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ series pair, twice the width
-xvoffn2 v_off1 PH1B VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ series pair, twice the width
-xvoffp1 v_off late_c VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ drive of a 1.5/3 inverter
-xvoffp2 v_off PH1B VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ drive of a 1.5/3 inverter
+* strobe, clock high inside the window and not in reset
+xstp1 strobe_b CLK VDD VDD sg13_lv_pmos w=2u l=0.13u $ LAT falls with an edge like its rise
+xstp2 strobe_b window VDD VDD sg13_lv_pmos w=2u l=0.13u $ as xstp1
+xstp3 strobe_b run VDD VDD sg13_lv_pmos w=2u l=0.13u $ as xstp1
+xstn1 strobe_b CLK strobe_n1 VSS sg13_lv_nmos w=4u l=0.13u $ three in series, LAT rises 0.13 ns after CLK at typical
+xstn2 strobe_n1 window strobe_n2 VSS sg13_lv_nmos w=4u l=0.13u $ as xstn1
+xstn3 strobe_n2 run VSS VSS sg13_lv_nmos w=4u l=0.13u $ as xstn1
+xldn LAT strobe_b VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ 165 fF column, 118 ps fall at typical
+xldp LAT strobe_b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 $ twice the n, 121 ps rise at typical
 
-* access phase drivers
-xepn e_m e_on VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 $ a third of the driver
-xepp e_m e_on VDD VDD sg13_lv_pmos w=5u l=0.13u ng=4 $ twice the n width
-xedn PH1E e_m VSS VSS sg13_lv_nmos w=7u l=0.13u ng=4 $ 105 fF in about 65 ps
-xedp PH1E e_m VDD VDD sg13_lv_pmos w=15u l=0.13u ng=10 $ twice the n width
-xebpn eb_m e_off VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 $ a third of the driver
-xebpp eb_m e_off VDD VDD sg13_lv_pmos w=5u l=0.13u ng=4 $ twice the n width
-xebdn PH1EB eb_m VSS VSS sg13_lv_nmos w=7u l=0.13u ng=4 $ 105 fF in about 65 ps
-xebdp PH1EB eb_m VDD VDD sg13_lv_pmos w=15u l=0.13u ng=10 $ twice the n width
+* Reset latch. RST_N low sets it at once. It clears only while CLK is high after LAT has closed,
+* so the phases resume with a whole PH1 end and no runt.
+xrsa reset RST_N VDD VDD sg13_lv_pmos w=1u l=0.13u $ overrides the keeper, driven through 1 kohm
+xrsr1 reset RST_N reset_n1 VSS sg13_lv_nmos w=1u l=0.13u $ release stack, overrides the keeper
+xrsr2 reset_n1 CLK reset_n2 VSS sg13_lv_nmos w=1u l=0.13u $ as xrsr1
+xrsr3 reset_n2 window_b VSS VSS sg13_lv_nmos w=1u l=0.13u $ as xrsr1
+xrup run reset VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives six gate inputs
+xrun run reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ half the p
+xrkp reset run VDD VDD sg13_lv_pmos w=0.15u l=1u $ weak keeper
+xrkn reset run VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak keeper
 
-* sample phase drivers
-xspn s_m s_on VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 $ a third of the driver
-xspp s_m s_on VDD VDD sg13_lv_pmos w=12u l=0.13u ng=8 $ twice the n width
-xsdn PH1 s_m VSS VSS sg13_lv_nmos w=18u l=0.13u ng=12 $ 295 fF in about 70 ps
-xsdp PH1 s_m VDD VDD sg13_lv_pmos w=40u l=0.13u ng=24 $ rise as fast as fall
-xsbpn sb_m s_off VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 $ a third of the driver
-xsbpp sb_m s_off VDD VDD sg13_lv_pmos w=12u l=0.13u ng=8 $ twice the n width
-xsbdn PH1B sb_m VSS VSS sg13_lv_nmos w=18u l=0.13u ng=12 $ 295 fF in about 70 ps
-xsbdp PH1B sb_m VDD VDD sg13_lv_pmos w=40u l=0.13u ng=24 $ rise as fast as fall
+* phase pairs
+xaccess access PH1E PH1EB VDD VSS clkgen_pair wb=5u wt=4u wtn=3u wn=12u wp=24u
+xsample sample PH1 PH1B VDD VSS clkgen_pair wb=5u wt=4u wtn=3u wn=12u wp=24u
+xevaluate evaluate PH2 PH2B VDD VSS clkgen_pair wb=5u wt=4u wtn=3u wn=12u wp=24u
 
-* evaluate phase drivers
-xvpn v_m v_on VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 $ a third of the driver
-xvpp v_m v_on VDD VDD sg13_lv_pmos w=12u l=0.13u ng=8 $ twice the n width
-xvdn PH2 v_m VSS VSS sg13_lv_nmos w=18u l=0.13u ng=12 $ 295 fF in about 70 ps
-xvdp PH2 v_m VDD VDD sg13_lv_pmos w=40u l=0.13u ng=24 $ rise as fast as fall
-xvbpn vb_m v_off VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 $ a third of the driver
-xvbpp vb_m v_off VDD VDD sg13_lv_pmos w=12u l=0.13u ng=8 $ twice the n width
-xvbdn PH2B vb_m VSS VSS sg13_lv_nmos w=18u l=0.13u ng=12 $ 295 fF in about 70 ps
-xvbdp PH2B vb_m VDD VDD sg13_lv_pmos w=40u l=0.13u ng=24 $ rise as fast as fall
-
-* local wires, about 20 um each at 0.1 fF/um
-cw1 clk_i VSS 2f
-cw2 clk_t VSS 2f
-cw3 clk_c VSS 2f
-cw4 late_t VSS 2f
-cw5 late_c VSS 2f
-cw6 lat_m VSS 2f
-cw7 e_on VSS 2f
-cw8 e_off VSS 2f
-cw9 s_on VSS 2f
-cw10 s_off VSS 2f
-cw11 v_on VSS 2f
-cw12 v_off VSS 2f
-cw13 e_m VSS 2f
-cw14 eb_m VSS 2f
-cw15 s_m VSS 2f
-cw16 sb_m VSS 2f
-cw17 v_m VSS 2f
-cw18 vb_m VSS 2f
+* late pair, split straight from its gate
+xltn late_b VDD late_true VSS sg13_lv_nmos w=1.6u l=0.13u $ always on, 2u left PH2L 13 ps early at slow, 1.2u 16 ps late
+xltp late_b VSS late_true VDD sg13_lv_pmos w=4u l=0.13u $ always on, PH2L and PH2LB within 6 ps at every corner
+xlcp late_comp late_b VDD VDD sg13_lv_pmos w=4u l=0.13u $ as xltp
+xlcn late_comp late_b VSS VSS sg13_lv_nmos w=2u l=0.13u $ as xltn
+xldtp PH2L late_true VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 $ 165 fF column, edges 100 to 140 ps at typical
+xldtn PH2L late_true VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ half the p
+xldcp PH2LB late_comp VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 $ as xldtp
+xldcn PH2LB late_comp VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ as xldtn
 .ends clkgen
+
+* Complementary phase driver. The always-on gate delays the true side as much as the inverter
+* delays the complement, so both outputs cross together.
+.subckt clkgen_pair IN OUT OUTB VDD VSS wb=5u wt=4u wtn=3u wn=12u wp=24u
+xbup buffer IN VDD VDD sg13_lv_pmos w={2*wb} l=0.13u $ 15u buffer drives the split and one 36u driver
+xbun buffer IN VSS VSS sg13_lv_nmos w={wb} l=0.13u $ half the p
+xtgn buffer VDD true VSS sg13_lv_nmos w={wtn} l=0.13u $ 3u, complements within 6 ps at typical and 9 ps at slow
+xtgp buffer VSS true VDD sg13_lv_pmos w={2*wt} l=0.13u $ 8u, as xtgn
+xcip comp buffer VDD VDD sg13_lv_pmos w={2*wt} l=0.13u $ 8u, as xtgn
+xcin comp buffer VSS VSS sg13_lv_nmos w={wt} l=0.13u $ 4u, as xtgn
+xdtp OUT true VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=6 $ 24u for 345 fF, edges 100 to 140 ps at typical
+xdtn OUT true VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=4 $ 12u, half the p
+xdcp OUTB comp VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=6 $ as xdtp
+xdcn OUTB comp VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=4 $ as xdtn
+.ends clkgen_pair

@@ -1,29 +1,35 @@
 * Floating-gate inverter stage
-.subckt fgstage VS TK FG OUT CAL SEL PH1 PH1B PH1E PH1EB PH2 PH2B VDD VSS
-* plate follows VS unless calibration runs on another comparator
-xselb selb SEL VDD VSS sg13g2_inv_1
-xen en CAL selb VDD VSS sg13g2_nand2_1
-xsvsb svsb PH1 en VDD VSS sg13g2_nand2_1
-xsvs svs svsb VDD VSS sg13g2_inv_1
-xenb enb en VDD VSS sg13g2_inv_1
-xstkb stkb PH2 enb VDD VSS sg13g2_nor2_1
-xstk stk stkb VDD VSS sg13g2_inv_1
+.subckt fgstage VS TK FG OUT CAL SEL PH1E PH1EB PH2 PH2B VDD VSS
+* park the plate while another comparator calibrates
+xselb selb SEL VDD VSS sg13g2_inv_1 $ kit gate, static
+xen en CAL selb VDD VSS sg13g2_nand2_1 $ kit gate, static
 
-* plate switches: 4u each settles 55 fF in about 100 ps at typical mid-rail
-xsvn VS svs plate VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xsvp VS svsb plate VDD sg13_lv_pmos w=4u l=0.13u ng=2
-xstn TK stk plate VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xstp TK stkb plate VDD sg13_lv_pmos w=4u l=0.13u ng=2
+* Drive the VS switch from PH1E, one gate after the access switch opens. The plate floats in
+* PH1 while another comparator calibrates, so VS carries only comparator k's Cin.
+xsdp svsb PH1E VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ NAND2 driving the 20u p switch
+xsdq svsb en VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ as xsdp
+xsdn svsb PH1E sdm VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ series pair, twice the width
+xsdm sdm en VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ as xsdn
+xsin svs svsb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ n switch off 128 ps after PH1E at slow, 23 ps before PH2 (2u overlapped it)
+xsip svs svsb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 $ twice the n width
 
-* FG inverter: about 55 uA in reset at typical, gm near 1.4 mS for the reset loop
-xinvn OUT FG VSS VSS sg13_lv_nmos w=2u l=0.3u ng=2
-xinvp OUT FG VDD VDD sg13_lv_pmos w=6u l=0.3u ng=4
+* plate switches
+xsvn VS svs plate VSS sg13_lv_nmos w=20u l=0.13u ng=8 $ startup 0.76 mV at slow, -20 C (1.66 mV with 10u)
+xsvp VS svsb plate VDD sg13_lv_pmos w=20u l=0.13u ng=8 $ as xsvn
+xstn TK PH2 plate VSS sg13_lv_nmos w=16u l=0.13u ng=8 $ plate within 0.7 mV of TK at LAT after a 25 mV step at slow
+xstp TK PH2B plate VDD sg13_lv_pmos w=16u l=0.13u ng=8 $ as xstn
 
-* access switch: opens first at the sample, 2u keeps reset settling near 0.3 ns at slow
-xaccn FG PH1E OUT VSS sg13_lv_nmos w=2u l=0.13u
-xaccp FG PH1EB OUT VDD sg13_lv_pmos w=2u l=0.13u
+* FG inverter
+xinvn OUT FG VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ reset loop crosses unity at 0.64 GHz at slow, -20 C (0.40 GHz at half size)
+xinvp OUT FG VDD VDD sg13_lv_pmos w=4u l=0.2u ng=2 $ 1:3 with L 0.2u, trip point 0.48 to 0.52 V where an n switch conducts
 
-* Cin: 25 units of 1.14 x 1.16 um, top plate on the FG
+* Access switch with half-width dummies on both sides. An n switch alone serves, because
+* a TG's p half is off at the 0.5 V trip point at slow, -20 C.
+xacc FG PH1E OUT VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ 2.4 kohm at slow, -20 C, phase margin 87 deg or more
+xdum FG PH1EB FG VSS sg13_lv_nmos w=3u l=0.13u $ half of xacc
+xdumo OUT PH1EB OUT VSS sg13_lv_nmos w=3u l=0.13u $ half of xacc, keeps OUT from dipping at the sample
+
+* Cin, top plate on the FG
 xcin1 FG plate cap_cmim w=1.14u l=1.16u
 xcin2 FG plate cap_cmim w=1.14u l=1.16u
 xcin3 FG plate cap_cmim w=1.14u l=1.16u
@@ -50,7 +56,7 @@ xcin23 FG plate cap_cmim w=1.14u l=1.16u
 xcin24 FG plate cap_cmim w=1.14u l=1.16u
 xcin25 FG plate cap_cmim w=1.14u l=1.16u
 
-* FG wire about 30 um on Metal2, OUT wire to the gain stage and latch
+* wires
 cfg FG VSS 2f
 cout OUT VSS 2f
 cplate plate VSS 2f

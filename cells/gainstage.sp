@@ -1,9 +1,16 @@
-* Second inverter gain stage
-.subckt gainstage IN OUT VDD VSS
-* L = 0.3u for gain near 30, 1:3 so its trip point sits near the FG inverter's
-xn OUT IN VSS VSS sg13_lv_nmos w=1u l=0.3u
-xp OUT IN VDD VDD sg13_lv_pmos w=3u l=0.3u ng=2
+* Latch input coupling
+.subckt gainstage IN OUTP OUTN VSS
+* Couple the FG inverter output onto latch gates that the latch holds at VSS in reset. At
+* slow, -20 C both pairs are nearly off with their gates at the 0.5 V trip point, and a p
+* pair with its gates near VSS is not.
+xcp1 IN OUTP cap_cmim w=1.14u l=1.16u $ 4 units: gain 1.9 from TK to the latch gates at LAT, slow
+xcp2 IN OUTP cap_cmim w=1.14u l=1.16u
+xcp3 IN OUTP cap_cmim w=1.14u l=1.16u
+xcp4 IN OUTP cap_cmim w=1.14u l=1.16u
 
-* wire to the latch input
-cw OUT VSS 1f
+* matching load on the other gate
+xcn1 OUTN VSS cap_cmim w=1.14u l=1.16u
+xcn2 OUTN VSS cap_cmim w=1.14u l=1.16u
+xcn3 OUTN VSS cap_cmim w=1.14u l=1.16u
+xcn4 OUTN VSS cap_cmim w=1.14u l=1.16u
 .ends gainstage

@@ -8,21 +8,21 @@ xckinv clk_n CLK VDD VSS sg13g2_inv_4 $ 15 clock pins and the column wire, about
 xrstbuf rst_b RST_N VDD VSS sg13g2_buf_2 $ 15 reset pins and the column wire, about 120 fF
 
 * one flip-flop a comparator, C(k) to D(k-1)
-xff0 D0 q_n0 clk_n C1 rst_b VDD VSS sg13g2_dfrbp_1
-xff1 D1 q_n1 clk_n C2 rst_b VDD VSS sg13g2_dfrbp_1
-xff2 D2 q_n2 clk_n C3 rst_b VDD VSS sg13g2_dfrbp_1
-xff3 D3 q_n3 clk_n C4 rst_b VDD VSS sg13g2_dfrbp_1
-xff4 D4 q_n4 clk_n C5 rst_b VDD VSS sg13g2_dfrbp_1
-xff5 D5 q_n5 clk_n C6 rst_b VDD VSS sg13g2_dfrbp_1
-xff6 D6 q_n6 clk_n C7 rst_b VDD VSS sg13g2_dfrbp_1
-xff7 D7 q_n7 clk_n C8 rst_b VDD VSS sg13g2_dfrbp_1
-xff8 D8 q_n8 clk_n C9 rst_b VDD VSS sg13g2_dfrbp_1
-xff9 D9 q_n9 clk_n C10 rst_b VDD VSS sg13g2_dfrbp_1
-xff10 D10 q_n10 clk_n C11 rst_b VDD VSS sg13g2_dfrbp_1
-xff11 D11 q_n11 clk_n C12 rst_b VDD VSS sg13g2_dfrbp_1
-xff12 D12 q_n12 clk_n C13 rst_b VDD VSS sg13g2_dfrbp_1
-xff13 D13 q_n13 clk_n C14 rst_b VDD VSS sg13g2_dfrbp_1
-xff14 D14 q_n14 clk_n C15 rst_b VDD VSS sg13g2_dfrbp_1
+xff0 D0 clk_n C1 rst_b VDD VSS sg13g2_dfrbpq_1
+xff1 D1 clk_n C2 rst_b VDD VSS sg13g2_dfrbpq_1
+xff2 D2 clk_n C3 rst_b VDD VSS sg13g2_dfrbpq_1
+xff3 D3 clk_n C4 rst_b VDD VSS sg13g2_dfrbpq_1
+xff4 D4 clk_n C5 rst_b VDD VSS sg13g2_dfrbpq_1
+xff5 D5 clk_n C6 rst_b VDD VSS sg13g2_dfrbpq_1
+xff6 D6 clk_n C7 rst_b VDD VSS sg13g2_dfrbpq_1
+xff7 D7 clk_n C8 rst_b VDD VSS sg13g2_dfrbpq_1
+xff8 D8 clk_n C9 rst_b VDD VSS sg13g2_dfrbpq_1
+xff9 D9 clk_n C10 rst_b VDD VSS sg13g2_dfrbpq_1
+xff10 D10 clk_n C11 rst_b VDD VSS sg13g2_dfrbpq_1
+xff11 D11 clk_n C12 rst_b VDD VSS sg13g2_dfrbpq_1
+xff12 D12 clk_n C13 rst_b VDD VSS sg13g2_dfrbpq_1
+xff13 D13 clk_n C14 rst_b VDD VSS sg13g2_dfrbpq_1
+xff14 D14 clk_n C15 rst_b VDD VSS sg13g2_dfrbpq_1
 
 * column wires, 15 slices at 30 um pitch and 0.1 fF/um
 cwclk clk_n VSS 45f

@@ -29,10 +29,13 @@ the bench or run that covers each fault, and its state in this release.
      - With the decisions two cycles behind the sample, a search of one trial per cycle read
        the decision of the trial before. A +12 mV offset ended 25.5 mV off.
      - Blocks thr_err or cal_cycles
-     - The controller reads D at the rising edge after the falling-edge capture, so a trial
-       takes exactly 2 cycles and a comparator 12. Calibration takes 184 cycles.
+     - First fix: the controller read D at the rising edge after the falling-edge capture,
+       two cycles a trial, 184 cycles in all. Since review F7 it reads the latch outputs C at
+       the falling edge, 2 ns after LAT, and sets the next code before PH2, so a trial takes
+       exactly one cycle and calibration 105 cycles.
      - Logic bench, whose comparator model has the real latency; the planted fault
-       ``early_decision`` reads one cycle early and is caught. ``cal_cycles`` at every corner.
+       ``early_decision`` uses the decision of the trial before and is caught. ``cal_cycles``
+       at every corner.
    * - R3
      - A keep-or-clear search of 3 mV steps ended 2.9 mV off for an offset of +1.6 mV, next to
        a code 0.1 mV off.
@@ -91,3 +94,138 @@ the bench or run that covers each fault, and its state in this release.
      - Once the bank is drawn, ``convert`` and ``calibrate`` instantiate the bank netlist
        extracted in the same run, and fail if it is missing.
      - Not built yet: listed in signoff/pending under ``bank-extracted-in-converter``.
+
+Review of the first converter
+-----------------------------
+
+The first transistor converter was reviewed in short working copies at typical and slow. Each
+finding was measured and fixed in the plan. The test or run that covers it is named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - At typical without mismatch the threshold in conversion minus the one in the
+       calibration configuration was -4.6, +6.2 and +16.2 mV at levels 2, 8 and 13. The plates
+       kick the ladder at the start of PH2, and the slow inverter and gain stage integrate the
+       kick. VS was 2.1 mV from its source at the sample at level 13 (6.4 mV at slow).
+     - Blocks thr_err at every corner
+     - The FG inverter's output is coupled through MIM units onto the latch, whose gates are
+       held at VSS until the sample, so the decision sees only the move since the sample. The
+       early part of PH2 still counts (a release at PH2L was tried and not kept), so a tap kick
+       of 17 mV at the start of PH2 moves the threshold by 4.0 mV at slow (open). A
+       bootstrapped input switch and faster reset loops bring VS within 0.3 mV of its source
+       at the sample.
+     - ``make conversion-vs-calibration`` (bench ``conv_vs_cal``) prints both thresholds of
+       every level and their difference at every corner (doc/conversion_vs_calibration.md);
+       the ``comparator`` bench's TK-kick case; ``thr_err`` at every corner.
+   * - F2
+     - Letting all 15 plates follow VS in calibration pulled tap k by up to 11 mV at typical.
+     - Would block thr_err
+     - Rejected. Only the selected comparator's input capacitor follows VS in calibration.
+     - None needed.
+   * - F3
+     - The reset loop and the plate switches settled too slowly at slow: the FG spread 7.4 mV
+       over the input range at the sample, the threshold moved 6.1 mV with the previous
+       decision, and startup was 12.3 mV against 1.0.
+     - Blocks startup, thr_err and dnl at slow
+     - A 12u/4u FG inverter with its trip point near 0.5 V and a 6u n access switch (loop
+       unity gain 0.64 GHz at slow, -20 C), 20u VS plate switches, per-plate PH1 trim
+       switches, no free-running gain stage, and PH1 and PH1E held on while RST_N is low.
+     - ``startup`` at every corner and both temperatures (0.76 mV worst, slow, -20 C); bench
+       ``slice_memory`` at slow prints ``fg_spread_mv`` (0.30 mV against 0.2, open) and
+       ``memory_mv`` (0.06 mV) (doc/comparator.md).
+   * - F4
+     - Before trimming, levels 7 to 15 sat 28 to more than 52 mV above their taps at slow,
+       beyond the trim range.
+     - Blocks thr_err at slow
+     - F1 and F3 remove most of it; the access switch's injection is cancelled by
+       half-width dummies in antiphase.
+     - ``thr_err_pretrim`` printed by ``calibrate`` at every corner with mismatch.
+   * - F5
+     - At slow the latch took 1.7 ns to decide near its threshold and left runts on C, which
+       the calibrate bench read through a bridge without hysteresis. Calibrate at slow,
+       sample 1, stopped with "timestep too small".
+     - Blocks calibrate at slow
+     - A p-input latch fed through MIM coupling, which resolves a 1 mV step in 0.72 ns at
+       slow, inside LAT but later than the 0.5 ns aimed at (open), and a Schmitt stage before
+       every bridge that reads a latch or flip-flop output.
+     - Bench ``latch_resolve`` at slow; ``calibrate`` at slow runs through in every sample
+       (doc/failures.md).
+   * - F6
+     - clkgen took 1.10 mW at typical against a 0.4 mW budget that the phase loads alone
+       exceed.
+     - Budget error
+     - clkgen budget 0.8 mW, 3.6 mW in all.
+     - Bench ``clkgen_timing`` prints ``clkgen_power_mw``: 1.54 mW at typical with the phase
+       loads alone at 0.90 mW (open); ``convert`` prints the converter's power.
+   * - F7
+     - A converter cycle cost 6 to 8 s of CPU and CI took 107 of its 120 minutes.
+     - Blocks every later landing
+     - KLU in every transient bench, one trial a cycle in calibration (105 cycles in
+       place of 184), fewer flip-flop devices, CPU time read from the ngspice process.
+     - ``convert`` and ``calibrate`` print ``seconds_per_cycle``; the CI wall time in the
+       README.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The input path, the plate switches and the 15 reset loops act in series on one kick.
+       At level 1 at slow the chain's slow pole was 0.65 ns in a 1.73 ns PH1, so VS stayed
+       7 mV off.
+     - Blocks thr_err at slow
+     - One budget for the whole chain, PH1/6.7 at slow. PH1 takes about 2.35 ns of the
+       4 ns cycle because the sample is taken 0.6 ns after the falling clock edge.
+     - ``clkgen_timing`` prints the phase lengths; ``sampler_residual`` and
+       ``slice_memory`` the settled VS and FG; ``conv_vs_cal`` the deciding thresholds.
+   * - P2
+     - A wider access switch multiplies its charge injection: an 8u switch would inject -15
+       to -52 mV input-referred at slow.
+     - Blocks thr_err and dnl at slow
+     - A 6u n access switch with 3u dummies on PH1EB at both of its ends, and PH1E and PH1EB
+       from one buffer, aligned within 8.3 ps at the far end of the column at slow.
+     - ``thr_err_pretrim`` at every corner with mismatch; the ``comparator`` bench prints the
+       threshold against its tap (-10.4 to -17.0 mV for one slice); ``clkgen_timing`` prints
+       the skew of PH1E against PH1EB.
+   * - P3
+     - In calibration VS had not reached the next tap at the first trial: 6.4 mV short at
+       slow with 4u tap switches.
+     - Blocks thr_err at slow
+     - Tap switches sized per tap, 2.4 kohm or less at slow, for 0.3 mV at the first trial,
+       which now comes 4.5 ns after the mux turns.
+     - Bench ``sampler_taps`` prints ``tap_error_mv``: 0.041 mV at slow (doc/sampler.md).
+   * - P4
+     - A bootstrapped switch that stays on after DONE is never recharged and droops about
+       3 mV a microsecond at fast, 95 C.
+     - The macro stops converting
+     - The switch conducts in PH1 only and recharges in PH2.
+     - Bench ``sampler_boost`` at fast prints the droop over a 2 us hold: 18 mV/us, the
+       boost still 0.99 V at its end.
+   * - P5
+     - 8.0 s of CPU a cycle with KLU's 0.81 is about 6.5 s, and the locked rows need about
+       4,440 converter cycles, so CI stayed near 106 minutes.
+     - Blocks every landing
+     - KLU, one trial a cycle, and sweeps outside CI as make targets.
+     - The CI wall time in the README.
+   * - P6
+     - A gain-stage reset that clamps the FG inverter's output lets the other slices' outputs
+       swing inside the decision window and kick their taps (1.4 to 3 mV at level 13).
+     - Eats the conversion budget
+     - The FG inverter's output is never clamped; it drives the latch through MIM coupling.
+     - ``conv_vs_cal`` (doc/conversion_vs_calibration.md).

@@ -2,7 +2,7 @@
 
 LOGIC_RTL := rtl/cal_ctrl.sv rtl/clock_gate.sv
 LOGIC_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
-COSIM_TOPS := build/cosim/convert_top.vvp build/cosim/calibrate_top.vvp
+COSIM_TOPS := build/cosim/convert_top.vvp build/cosim/calibrate_top.vvp build/cosim/conv_cal_top.vvp
 
 .PHONY: logic-bench logic-synth cosim cosim-test
 
@@ -26,6 +26,10 @@ build/cosim/convert_top.vvp: benches/verilog/convert_top.sv $(LOGIC_RTL)
 build/cosim/calibrate_top.vvp: benches/verilog/calibrate_top.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	$(LOGIC_IVERILOG) -o $@ $< $(LOGIC_RTL)
+
+build/cosim/conv_cal_top.vvp: benches/verilog/conv_cal_top.sv
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) -o $@ $<
 
 cosim-test: cosim
 	python3 tests/cosim/run_cosim.py

@@ -3,18 +3,18 @@
 module cal_ctrl (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [14:0] d,
+    input  logic [15:1] c,
     output logic [89:0] trim,
     output logic [15:1] sel,
     output logic        cal,
     output logic        done
 );
 
+    logic        clk_fall;
     logic [1:0]  rst_sync;
     logic        run_n;
     logic        clk_gated;
     logic        settle;
-    logic        second_cycle;
     logic [5:0]  trial;
     logic [15:1] active;
     logic        decision;
@@ -22,8 +22,12 @@ module cal_ctrl (
     // Bits in search order, trim bit 4 first and h last
     logic [5:0]  code [1:15];
 
+    // The latches decide at the rising edge and hold C for a cycle, so the falling edge
+    // reads a settled decision and sets the next code while the plates still sit on the tap.
+    assign clk_fall = ~clk;
+
     // Synchronise reset release
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk_fall or negedge rst_n)
         if (!rst_n)
             rst_sync <= 2'b00;
         else
@@ -33,45 +37,34 @@ module cal_ctrl (
 
     // Stop own clock once done
     clock_gate gate (
-        .clk       (clk),
+        .clk       (clk_fall),
         .enable    (!done),
         .clk_gated (clk_gated)
     );
 
     // Pick the decision of the comparator under search
-    assign decision = |(d & active);
+    assign decision = |(c & active);
 
     always_ff @(posedge clk_gated or negedge run_n)
         if (!run_n) begin
-            cal          <= 1'b0;
-            done         <= 1'b0;
-            sel          <= '0;
-            settle       <= 1'b0;
-            second_cycle <= 1'b0;
-            trial        <= 6'b100000;
-            active       <= 15'd1;
+            cal    <= 1'b0;
+            done   <= 1'b0;
+            sel    <= '0;
+            settle <= 1'b0;
+            trial  <= 6'b100000;
+            active <= 15'd1;
             for (int k = 1; k <= 15; k++)
                 code[k] <= 6'b100000;
         end else if (done) begin
             // hold codes
         end else if (!cal) begin
-            // Select tap 1 one cycle ahead of its first trial
             cal    <= 1'b1;
             sel    <= 15'd1;
             settle <= 1'b1;
         end else if (settle) begin
+            // The sample taken as the mux turned is not read
             settle <= 1'b0;
-        end else if (!second_cycle) begin
-            second_cycle <= 1'b1;
-
-            // Move VS to the next tap during the last wait
-            if (trial[0] && !active[15])
-                sel <= sel << 1;
         end else begin
-            // d reports the code applied two edges earlier, so a trial is
-            // read on its second edge and never on the first.
-            second_cycle <= 1'b0;
-
             // Keep or clear the bit under trial, set the next one
             for (int k = 1; k <= 15; k++)
                 if (active[k])
@@ -88,6 +81,8 @@ module cal_ctrl (
                     done <= 1'b1;
                 end else begin
                     active <= active << 1;
+                    sel    <= sel << 1;
+                    settle <= 1'b1;
                 end
             end
         end

@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bhiroq import measure
+from bhiroq import cpu_time, measure
 from bhiroq.measure import (
     LEVELS, TAPS, Bisection, MeasureError, code_volts, dnl, ladder_current_ua, missing_codes,
     ramp_codes, read_run_log, read_wrdata, saturated_bisections, supply_power_mw, tap_code,
@@ -544,7 +544,7 @@ def test_first_cycle_drops_stale_words(tmp_path, capsys):
 
 def test_seconds_per_cycle(tmp_path, capsys):
     words = [f"word cycle={code} d={'0' * (15 - code)}{'1' * code}" for code in range(16)]
-    (tmp_path / "run.log").write_text("\n".join(words + ["Total analysis time (seconds) = 500.5"]) + "\n")
+    (tmp_path / "run.log").write_text("\n".join(words + ["ngspice cpu seconds: 500.50"]) + "\n")
     assert measure.main(["convert", str(tmp_path), "--cycles", "250"]) == 0
     assert figures_of(capsys.readouterr().out)["seconds_per_cycle"] == pytest.approx(2.002)
 
@@ -553,7 +553,7 @@ def test_seconds_per_cycle_needs_the_time(tmp_path, capsys):
     words = [f"word cycle={code} d={'0' * (15 - code)}{'1' * code}" for code in range(16)]
     (tmp_path / "run.log").write_text("\n".join(words) + "\n")
     assert measure.main(["convert", str(tmp_path), "--cycles", "250"]) == 1
-    assert "no total analysis time" in capsys.readouterr().err
+    assert "no CPU time of ngspice" in capsys.readouterr().err
 
 
 # Ladder ends
@@ -598,3 +598,87 @@ def test_pin_refs_missing_fails(calibrate_dir, capsys):
     code, figures, err = run(["calibrate", calibrate_dir, "--pin-refs"], capsys)
     assert code == 1 and not figures
     assert "no refh_pin" in err
+
+
+# CPU time of ngspice
+
+def fake_process(proc, pid, name, parent, user, system):
+    fields = ["S", str(parent)] + ["0"] * 9 + [str(user), str(system)] + ["0"] * 5
+    (proc / str(pid)).mkdir()
+    (proc / str(pid) / "stat").write_text(f"{pid} ({name}) {' '.join(fields)}\n")
+
+
+def test_cpu_time_of_the_simulator_above(tmp_path):
+    tick = os.sysconf("SC_CLK_TCK")
+    fake_process(tmp_path, 40, "ngspice", 1, 30 * tick, 2 * tick)
+    fake_process(tmp_path, 41, "sh", 40, 0, 0)
+    fake_process(tmp_path, 42, "python (3) x", 41, tick, 0)
+    assert cpu_time.simulator_seconds(42, tmp_path) == pytest.approx(32.0)
+
+
+def test_cpu_time_counts_user_and_system_apart(tmp_path):
+    tick = os.sysconf("SC_CLK_TCK")
+    fake_process(tmp_path, 40, "ngspice", 1, 3 * tick, 5 * tick)
+    assert cpu_time.simulator_seconds(40, tmp_path) == pytest.approx(8.0)
+
+
+def test_cpu_time_without_the_simulator(tmp_path):
+    fake_process(tmp_path, 41, "sh", 1, 0, 0)
+    fake_process(tmp_path, 42, "python", 41, 0, 0)
+    with pytest.raises(LookupError):
+        cpu_time.simulator_seconds(42, tmp_path)
+
+
+def test_unreadable_cpu_time_fails(tmp_path, capsys):
+    words = [f"word cycle={code} d={'0' * (15 - code)}{'1' * code}" for code in range(16)]
+    (tmp_path / "run.log").write_text("\n".join(words + ["ngspice cpu seconds: 5x"]) + "\n")
+    assert measure.main(["convert", str(tmp_path), "--cycles", "250"]) == 1
+    assert "unreadable CPU time" in capsys.readouterr().err
+
+
+# Conversion against calibration
+
+def convcal_log(tmp_path, conv_mv, cal_mv, extra=()):
+    """A run log whose brackets centre the given millivolts from each ideal tap."""
+    lines = []
+    for phase, offsets in (("conv", conv_mv), ("cal", cal_mv)):
+        for k, offset in zip(LEVELS, offsets):
+            middle = tap_code(k) + round(offset / MV_PER_CODE)
+            lines.append(f"bisect {phase} level={k} lo={middle - 15} hi={middle + 15}")
+    (tmp_path / "run.log").write_text("\n".join(lines + list(extra)) + "\n")
+    return tmp_path
+
+
+def test_convcal_difference(tmp_path, capsys):
+    conv = [2.0] * 15
+    cal = [-1.0] * 15
+    code, figures, _ = run(["convcal", convcal_log(tmp_path, conv, cal)], capsys)
+    assert code == 0
+    assert figures["conv_cal_mv"] == pytest.approx(3.0, abs=0.02)
+    assert figures["conv_pretrim_mv"] == pytest.approx(2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("low, high", [(3, 9), (9, 3)])
+def test_convcal_worst_level_either_order(tmp_path, capsys, low, high):
+    conv = [0.0] * 15
+    conv[low - 1] = -4.0
+    conv[high - 1] = 6.5
+    code, figures, _ = run(["convcal", convcal_log(tmp_path, conv, [0.0] * 15)], capsys)
+    assert code == 0
+    assert figures["conv_cal_mv"] == pytest.approx(6.5, abs=0.02)
+    assert figures["conv_cal_level"] == high
+
+
+def test_convcal_pin_taps_move_the_calibration_level(tmp_path, capsys):
+    pins = ["refl_pin            =  3.016000e-01", "refh_pin            =  9.016000e-01"]
+    code, figures, _ = run(["convcal", convcal_log(tmp_path, [1.6] * 15, [0.0] * 15, pins), "--pin-refs"], capsys)
+    assert code == 0
+    assert figures["conv_cal_mv"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_convcal_needs_every_level(tmp_path, capsys):
+    folder = convcal_log(tmp_path, [0.0] * 15, [0.0] * 15)
+    text = (folder / "run.log").read_text().replace("bisect cal level=7 ", "bisect cal level=17 ")
+    (folder / "run.log").write_text(text)
+    assert measure.main(["convcal", str(folder)]) == 1
+    assert "level 17 is outside" in capsys.readouterr().err

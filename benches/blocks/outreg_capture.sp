@@ -81,6 +81,7 @@ cp12 p12 0 10f
 cp13 p13 0 10f
 cp14 p14 0 10f
 
+.option klu
 .control
 save clk rst_n vsupply vsup#branch d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14
 echo outreg_capture: five captures, then reset at 21 ns

@@ -15,7 +15,7 @@ rvdd vdd0 vsupply {rsup}
 rvss vssm 0 {rsupn}
 * the other slices' current: drawn in reset, stopping 0.2 ns after PH2 rises
 bothers vsupply vssm i = {iothers} * (1 - {istep} * v(stepwave))
-vstep stepwave 0 pulse(0 1 2.23n 100p 100p 1.7n 4n)
+vstep stepwave 0 pulse(0 1 2.85n 100p 100p 1.17n 4n)
 
 * taps k-1, k, k+1 through the ladder's mid-scale Thevenin resistance
 vtdn tdn0 0 0.5625
@@ -30,22 +30,26 @@ vin in0 0 pwl(0 0.57 4.5n 0.57 324.5n 0.602)
 rin in0 vs 100
 cvs vs 0 0.6p
 
-* phases: CLK rises at 4n*k; real edges through 20 ohm into the slice's gates, referred to
-* the macro's own VSS
-vph1e ph1e0 vssm pulse({vdd} 0 2.03n 40p 40p 2.19n 4n)
-vph1eb ph1eb0 vssm pulse(0 {vdd} 2.03n 40p 40p 2.19n 4n)
-vph1 ph10 vssm pulse({vdd} 0 2.08n 40p 40p 2.14n 4n)
-vph1b ph1b0 vssm pulse(0 {vdd} 2.08n 40p 40p 2.14n 4n)
-vph2 ph20 vssm pulse(0 {vdd} 2.13n 40p 40p 2.0n 4n)
-vph2b ph2b0 vssm pulse({vdd} 0 2.13n 40p 40p 2.0n 4n)
-vlat lat0 vssm pulse(0 {vdd} 0 40p 40p 2.0n 4n)
+* phases: CLK rises at 4n*k, PH1E falls (the sample) 0.6 ns after CLK falls; real edges
+* through 20 ohm into the slice's gates, referred to the macro's own VSS
+vph1e ph1e0 vssm pulse({vdd} 0 2.58n 40p 40p 1.58n 4n)
+vph1eb ph1eb0 vssm pulse(0 {vdd} 2.58n 40p 40p 1.58n 4n)
+vph1 ph10 vssm pulse({vdd} 0 2.63n 40p 40p 1.53n 4n)
+vph1b ph1b0 vssm pulse(0 {vdd} 2.63n 40p 40p 1.53n 4n)
+vph2 ph20 vssm pulse(0 {vdd} 2.73n 40p 40p 1.33n 4n)
+vph2b ph2b0 vssm pulse({vdd} 0 2.73n 40p 40p 1.33n 4n)
+vph2l ph2l0 vssm pulse(0 {vdd} 3.48n 40p 40p 0.58n 4n)
+vph2lb ph2lb0 vssm pulse({vdd} 0 3.48n 40p 40p 0.58n 4n)
+vlat lat0 vssm pulse(0 {vdd} 0.03n 40p 40p 0.96n 4n)
 r1 ph1e0 ph1e 20
 r2 ph1eb0 ph1eb 20
 r3 ph10 ph1 20
 r4 ph1b0 ph1b 20
 r5 ph20 ph2 20
 r6 ph2b0 ph2b 20
-r7 lat0 lat 20
+r7 ph2l0 ph2l 20
+r8 ph2lb0 ph2lb 20
+r9 lat0 lat 20
 
 vb4 b4 vssm {code4*vdd}
 vb3 b3 vssm {code3*vdd}
@@ -56,13 +60,15 @@ vb5 b5 vssm {half*vdd}
 vcal cal vssm 0
 vsel sel vssm 0
 
-xs vs tk tdn tup b0 b1 b2 b3 b4 b5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b lat c vsupply vssm slice
+xs vs tk tdn tup b0 b1 b2 b3 b4 b5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c vsupply vssm slice
 cc c vssm 3f
 
 .save v(c) v(vsupply) v(vssm)
+.option klu
 
 .control
-* threshold = ramp value at the sample (PH1E falling, 1.97 ns before LAT) of the first high decision
+* threshold = ramp value at the sample (PH1E falling, 1.4 ns before the clock edge that fires LAT)
+* of the first high decision
 tran 400p 328n
 meas tran t0 when v(c)=0.6 rise=1 td=20n
 set t0v = $&t0
@@ -72,8 +78,8 @@ tran 400p 328n
 meas tran t1 when v(c)=0.6 rise=1 td=20n
 meas tran dv1 pp v(vsupply) from=100n to=300n
 let slope = 0.032/320n
-let ts0 = 4n*floor($t0v/4n) - 1.97n
-let ts1 = 4n*floor(t1/4n) - 1.97n
+let ts0 = 4n*floor($t0v/4n) - 1.4n
+let ts1 = 4n*floor(t1/4n) - 1.4n
 let thr0_mv = 1000*(0.57 + (ts0 - 4.5n)*slope)
 let thr1_mv = 1000*(0.57 + (ts1 - 4.5n)*slope)
 let thr_shift_mv = abs(thr1_mv - thr0_mv)

@@ -5,7 +5,7 @@
 module calibrate_top (
     input  logic [31:0]   din,
     input  logic          strobe,
-    output logic [122:96] dout3,
+    output logic [123:96] dout3,
     output logic [95:64]  dout2,
     output logic [63:32]  dout1,
     output logic [31:0]   dout0
@@ -32,8 +32,8 @@ module calibrate_top (
     logic [15:0] code = 16'(8192 + 3072);
 
     // Icarus d_cosim carries at most 32 bits a port, so dout leaves in four
-    // ports. Their nodes, most significant first, are those of one 123-bit vector.
-    assign {dout3, dout2, dout1, dout0} = {code, done, cal, sel, trim};
+    // ports. Their nodes, most significant first, are those of one 124-bit vector.
+    assign {dout3, dout2, dout1, dout0} = {rst_n, code, done, cal, sel, trim};
 
     assign clk = din[0];
     assign d   = din[16:2];
@@ -43,27 +43,36 @@ module calibrate_top (
     // could be missed. A reset pulse at time 0 gives known outputs from the start.
     logic power_on = 1'b1;
     initial #0 power_on = 1'b0;
-    assign rst_n = din[1] | power_on;
+
+    // The controller stays in reset until the untrimmed levels are bisected. The
+    // macro's own reset is released early, because clkgen holds every comparator
+    // in auto-zero while it is low.
+    logic pre_done = 1'b0;
+    assign rst_n = (din[1] & pre_done) | power_on;
 
     cal_ctrl ctrl (
         .clk   (clk),
         .rst_n (rst_n),
-        .d     (d),
+        .c     (c),
         .trim  (trim),
         .sel   (sel),
         .cal   (cal),
         .done  (done)
     );
 
-    always @(posedge clk)
+    always @(posedge clk) begin
         cycle++;
+        if (cycle % 25 == 0)
+            $display("progress cycle=%0d", cycle);
+    end
 
     function automatic int tap(input int k);
         return 8192 + 3072 * k;
     endfunction
 
-    // Bisect every level, one step a cycle, on the bench's strobe 800 ps after each
-    // rising clock edge. Each decision read belongs to the code applied one cycle earlier.
+    // Bisect every level, one step a cycle, on the bench's strobe 1.2 ns after each
+    // rising clock edge, once the latches have decided. Each decision read belongs
+    // to the code applied one cycle earlier.
     // The strobe comes from the analog side because a Verilog delay would run ahead of
     // ngspice, which can step back in time where Icarus cannot.
     task automatic bisect(input string phase, input int window, input int steps);
@@ -89,6 +98,7 @@ module calibrate_top (
         repeat (PRE_START) @(posedge clk);
         @(posedge strobe);
         bisect("pre", PRE_WINDOW, PRE_STEPS);
+        pre_done = 1'b1;
 
         // Park on the first post mid while the input is off during calibration
         code = 16'(tap(1));

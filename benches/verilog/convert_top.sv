@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 
 module convert_top (
-    input  logic [16:0]   din,
+    input  logic [31:0]   din,
     output logic [106:96] dout3,
     output logic [95:64]  dout2,
     output logic [63:32]  dout1,
@@ -13,6 +13,7 @@ module convert_top (
     logic        clk;
     logic        rst_n;
     logic [14:0] d;
+    logic [15:1] c;
     logic [89:0] trim;
     logic [15:1] sel;
     logic        cal;
@@ -26,6 +27,7 @@ module convert_top (
 
     assign clk = din[0];
     assign d   = din[16:2];
+    assign c   = din[31:17];
 
     // The order of events at time 0 is not defined, so the first reset edge
     // could be missed. A reset pulse at time 0 gives known outputs from the start.
@@ -36,7 +38,7 @@ module convert_top (
     cal_ctrl ctrl (
         .clk   (clk),
         .rst_n (rst_n),
-        .d     (d),
+        .c     (c),
         .trim  (trim),
         .sel   (sel),
         .cal   (cal),
@@ -46,6 +48,8 @@ module convert_top (
     // Count edges and log converter words after done
     always @(posedge clk) begin
         cycle++;
+        if (cycle % 25 == 0)
+            $display("progress cycle=%0d", cycle);
         if (done_seen)
             $display("word cycle=%0d d=%b", cycle, d);
     end

@@ -2,10 +2,10 @@ Calibration top in d_cosim with a behavioural converter
 
 .include standin.sp
 
-* Clock rises at n * 4 ns, reset released 1 ns after the rising edge at 384 ns
+* Clock rises at n * 4 ns, reset released 1 ns after the rising edge at 8 ns
 vclk clk 0 PULSE(0 1.2 4n 50p 50p 1.95n 4n)
-vstrobe strobe 0 PULSE(0 1.2 4.8n 50p 50p 1.95n 4n)
-vrst rst 0 PWL(0 0 325n 0 325.05n 1.2)
+vstrobe strobe 0 PULSE(0 1.2 5.2n 50p 50p 1.95n 4n)
+vrst rst 0 PWL(0 0 9n 0 9.05n 1.2)
 
 * Bridges at mid-rail with 100 ps edges
 .model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
@@ -14,7 +14,7 @@ aclk [clk rst strobe] [clk_d rst_d strobe_d] to_digital
 
 * Controller top
 atop [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2
-+ d1 d0 rst_d clk_d strobe_d] [code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4
++ d1 d0 rst_d clk_d strobe_d] [ctlrst code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4
 + code3 code2 code1 code0 done cal sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4
 + sel3 sel2 sel1 trim89 trim88 trim87 trim86 trim85 trim84 trim83 trim82 trim81 trim80 trim79 trim78
 + trim77 trim76 trim75 trim74 trim73 trim72 trim71 trim70 trim69 trim68 trim67 trim66 trim65 trim64
@@ -44,14 +44,15 @@ xconv clk_d held cal trim89 trim88 trim87 trim86 trim85 trim84 trim83 trim82 tri
 + c2 c1 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 standin
 
 * Mode outputs as voltages
-aprobe [done cal] [done_a cal_a] to_analog
+aprobe [done cal ctlrst] [done_a cal_a ctlrst_a] to_analog
 
 .control
 set num_threads=1
-tran 50p 1440n
+tran 50p 1160n
 meas tran held_start find v(held) at=10n
 meas tran first_step when v(held)=0.35 rise=1
 meas tran cal_rise when v(cal_a)=0.6 rise=1
 meas tran done_rise when v(done_a)=0.6 rise=1
+meas tran ctl_release when v(ctlrst_a)=0.6 rise=1
 .endc
 .end

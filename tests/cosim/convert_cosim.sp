@@ -2,9 +2,9 @@ Converter top in d_cosim with a behavioural converter
 
 .include standin.sp
 
-* Clock rises at n * 4 ns, reset released 1 ns after the rising edge at 384 ns
+* Clock rises at n * 4 ns, reset released 1 ns after the rising edge at 8 ns
 vclk clk 0 PULSE(0 1.2 4n 50p 50p 1.95n 4n)
-vrst rst 0 PWL(0 0 325n 0 325.05n 1.2)
+vrst rst 0 PWL(0 0 9n 0 9.05n 1.2)
 
 * Bridges at mid-rail with 100 ps edges
 .model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
@@ -12,7 +12,7 @@ vrst rst 0 PWL(0 0 325n 0 325.05n 1.2)
 aclk [clk rst] [clk_d rst_d] to_digital
 
 * Controller top
-atop [d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 rst_d clk_d] [done cal sel15 sel14 sel13
+atop [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 rst_d clk_d] [done cal sel15 sel14 sel13
 + sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 trim89 trim88 trim87 trim86 trim85
 + trim84 trim83 trim82 trim81 trim80 trim79 trim78 trim77 trim76 trim75 trim74 trim73 trim72 trim71
 + trim70 trim69 trim68 trim67 trim66 trim65 trim64 trim63 trim62 trim61 trim60 trim59 trim58 trim57
@@ -24,7 +24,7 @@ atop [d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 rst_d clk_d] [done cal s
 .model convert d_cosim simulation="ivlng" delay=1p sim_args=["build/cosim/convert_top.vvp"]
 
 * Input ramp from 0.28 V to 0.92 V after calibration
-vheld held 0 PWL(0 0.28 1200n 0.28 1400n 0.92)
+vheld held 0 PWL(0 0.28 480n 0.28 680n 0.92)
 
 xconv clk_d held cal trim89 trim88 trim87 trim86 trim85 trim84 trim83 trim82 trim81 trim80 trim79
 + trim78 trim77 trim76 trim75 trim74 trim73 trim72 trim71 trim70 trim69 trim68 trim67 trim66 trim65
@@ -40,7 +40,7 @@ aprobe [done cal] [done_a cal_a] to_analog
 
 .control
 set num_threads=1
-tran 50p 1420n
+tran 50p 700n
 meas tran cal_rise when v(cal_a)=0.6 rise=1
 meas tran done_rise when v(done_a)=0.6 rise=1
 .endc

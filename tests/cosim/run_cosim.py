@@ -12,8 +12,10 @@ HERE = Path(__file__).resolve().parent
 
 CODES_PER_MV = 65536 / 800
 HALF_STEP_MV = 1.5
-DONE_CYCLE = 265
-FINISHED_CYCLE = 357
+CAL_CYCLES = 105
+CALIBRATE_CAL_EDGE = 81
+CONVERT_CAL_EDGE = 4
+FINISHED_CYCLE = 278
 
 failures = []
 
@@ -67,11 +69,12 @@ def search_level(offset):
     return level
 
 
-def check_mode_edges(values):
-    # cal rises at edge 84 and done at edge 265, each 25 ps into the clock ramp
-    for name, edge in (("cal_rise", 84), ("done_rise", DONE_CYCLE)):
+def check_mode_edges(values, cal_edge):
+    # cal and done change just after the falling edge that follows the rising edge numbered
+    for name, edge in (("cal_rise", cal_edge), ("done_rise", cal_edge + CAL_CYCLES)):
+        fall = edge * 4e-9 + 2e-9
         time = values.get(name, 0)
-        check(edge * 4e-9 < time < edge * 4e-9 + 0.2e-9, f"{name} at {time} s, expected just after {edge * 4} ns")
+        check(fall < time < fall + 0.2e-9, f"{name} at {time} s, expected just after {fall * 1e9:g} ns")
 
 
 def check_calibrate():
@@ -111,22 +114,29 @@ def check_calibrate():
             worst_post_mv = max(worst_post_mv, abs((post[0] + post[1]) / 2 - tap(k)) / CODES_PER_MV)
     print(f"  worst post-trim level error {worst_post_mv:.3f} mV")
 
-    check(f"done cycle={DONE_CYCLE}" in lines, f"done not at cycle {DONE_CYCLE}")
+    done_cycle = CALIBRATE_CAL_EDGE + CAL_CYCLES
+    check(f"done cycle={done_cycle}" in lines, f"done not at cycle {done_cycle}")
     check(f"bisect finished cycle={FINISHED_CYCLE}" in lines,
           f"bisection not finished at cycle {FINISHED_CYCLE}")
 
-    # The second pre code is applied 800 ps after the rising edge at 20 ns
-    check(20.8e-9 < values.get("first_step", 0) < 21.0e-9,
-          f"first code step at {values.get('first_step')} s, expected 800 ps after 20 ns")
+    # The second pre code is applied 1.2 ns after the rising edge at 20 ns
+    check(21.2e-9 < values.get("first_step", 0) < 21.4e-9,
+          f"first code step at {values.get('first_step')} s, expected 1.2 ns after 20 ns")
+
+    # The controller leaves reset after the untrimmed levels, at the strobe of the edge before cal
+    release = (CALIBRATE_CAL_EDGE - 2) * 4e-9 + 1.2e-9
+    check(release < values.get("ctl_release", 0) < release + 0.2e-9,
+          f"controller reset released at {values.get('ctl_release')} s, expected just after {release * 1e9:g} ns")
     check(abs(values.get("held_start", 0) - 0.3375) < 1e-4,
           f"held input {values.get('held_start')} V at start, expected tap 1 at 0.3375 V")
-    check_mode_edges(values)
+    check_mode_edges(values, CALIBRATE_CAL_EDGE)
 
 
 def check_convert():
     lines = run_deck("convert_cosim.sp")
     values = measures(lines)
-    check(f"done cycle={DONE_CYCLE}" in lines, f"done not at cycle {DONE_CYCLE}")
+    done_cycle = CONVERT_CAL_EDGE + CAL_CYCLES
+    check(f"done cycle={done_cycle}" in lines, f"done not at cycle {done_cycle}")
 
     words = []
     for line in lines:
@@ -134,7 +144,7 @@ def check_convert():
         if match:
             words.append((int(match.group(1)), match.group(2)))
     cycles = [cycle for cycle, _ in words]
-    check(cycles and cycles[0] == DONE_CYCLE + 1 and cycles == list(range(cycles[0], cycles[0] + len(cycles))),
+    check(cycles and cycles[0] == done_cycle + 1 and cycles == list(range(cycles[0], cycles[0] + len(cycles))),
           "word records do not start right after done or have gaps")
 
     # The first word still holds a decision taken in calibration
@@ -146,7 +156,7 @@ def check_convert():
     check(codes == sorted(codes) and set(codes) == set(range(16)),
           "ramp does not give every code 0 to 15 in order")
     print(f"  {len(words)} words, codes seen {sorted(set(codes))}")
-    check_mode_edges(values)
+    check_mode_edges(values, CONVERT_CAL_EDGE)
 
 
 def check_tops_in_icarus():

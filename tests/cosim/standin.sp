@@ -31,6 +31,7 @@
 .model invert d_inverter rise_delay=1p fall_delay=1p
 .model sample_ff d_dff clk_delay=1p rise_delay=1p fall_delay=1p ic=0
 .model latch_ff d_dff clk_delay=1p rise_delay=500p fall_delay=500p ic=0
+.model sample_delay d_buffer rise_delay=600p fall_delay=600p
 
 * Trim and mode bits as voltages
 abits [cal trim89 trim88 trim87 trim86 trim85 trim84 trim83 trim82 trim81 trim80 trim79 trim78
@@ -99,23 +100,25 @@ adec [dec15 dec14 dec13 dec12 dec11 dec10 dec9 dec8 dec7 dec6 dec5 dec4 dec3 dec
 + dec14_d dec13_d dec12_d dec11_d dec10_d dec9_d dec8_d dec7_d dec6_d dec5_d dec4_d dec3_d dec2_d
 + dec1_d] to_digital
 
-* Sample at the falling edge, decide 0.5 ns after the rising edge, register at the falling edge
+* Sample 0.6 ns after the falling edge, decide 0.5 ns after the rising edge, register at the
+* falling edge
 aclkn clk_d clkn_d invert
-asample1 dec1_d clkn_d null null sampled1 null sample_ff
-asample2 dec2_d clkn_d null null sampled2 null sample_ff
-asample3 dec3_d clkn_d null null sampled3 null sample_ff
-asample4 dec4_d clkn_d null null sampled4 null sample_ff
-asample5 dec5_d clkn_d null null sampled5 null sample_ff
-asample6 dec6_d clkn_d null null sampled6 null sample_ff
-asample7 dec7_d clkn_d null null sampled7 null sample_ff
-asample8 dec8_d clkn_d null null sampled8 null sample_ff
-asample9 dec9_d clkn_d null null sampled9 null sample_ff
-asample10 dec10_d clkn_d null null sampled10 null sample_ff
-asample11 dec11_d clkn_d null null sampled11 null sample_ff
-asample12 dec12_d clkn_d null null sampled12 null sample_ff
-asample13 dec13_d clkn_d null null sampled13 null sample_ff
-asample14 dec14_d clkn_d null null sampled14 null sample_ff
-asample15 dec15_d clkn_d null null sampled15 null sample_ff
+asdelay clkn_d clks_d sample_delay
+asample1 dec1_d clks_d null null sampled1 null sample_ff
+asample2 dec2_d clks_d null null sampled2 null sample_ff
+asample3 dec3_d clks_d null null sampled3 null sample_ff
+asample4 dec4_d clks_d null null sampled4 null sample_ff
+asample5 dec5_d clks_d null null sampled5 null sample_ff
+asample6 dec6_d clks_d null null sampled6 null sample_ff
+asample7 dec7_d clks_d null null sampled7 null sample_ff
+asample8 dec8_d clks_d null null sampled8 null sample_ff
+asample9 dec9_d clks_d null null sampled9 null sample_ff
+asample10 dec10_d clks_d null null sampled10 null sample_ff
+asample11 dec11_d clks_d null null sampled11 null sample_ff
+asample12 dec12_d clks_d null null sampled12 null sample_ff
+asample13 dec13_d clks_d null null sampled13 null sample_ff
+asample14 dec14_d clks_d null null sampled14 null sample_ff
+asample15 dec15_d clks_d null null sampled15 null sample_ff
 alatch1 sampled1 clk_d null null c1 null latch_ff
 alatch2 sampled2 clk_d null null c2 null latch_ff
 alatch3 sampled3 clk_d null null c3 null latch_ff

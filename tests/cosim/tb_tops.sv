@@ -13,12 +13,12 @@ module tb_tops;
     logic [14:0]  d = '0;
     logic [15:1]  c = '0;
     logic [106:0] convert_out;
-    logic [122:0] calibrate_out;
+    logic [123:0] calibrate_out;
     int           seed = 3;
     int           unknown_samples = 0;
 
     convert_top convert (
-        .din   ({d, rst_n, clk}),
+        .din   ({c, d, rst_n, clk}),
         .dout3 (convert_out[106:96]),
         .dout2 (convert_out[95:64]),
         .dout1 (convert_out[63:32]),
@@ -28,14 +28,14 @@ module tb_tops;
     calibrate_top calibrate (
         .din   ({c, d, rst_n, clk}),
         .strobe (strobe),
-        .dout3 (calibrate_out[122:96]),
+        .dout3 (calibrate_out[123:96]),
         .dout2 (calibrate_out[95:64]),
         .dout1 (calibrate_out[63:32]),
         .dout0 (calibrate_out[31:0])
     );
 
-    // Strobe 800 ps after each rising clock edge
-    assign #800 strobe = clk;
+    // Strobe 1.2 ns after each rising clock edge
+    assign #1200 strobe = clk;
 
     // Clock rises at n * 4 ns, reset released 1 ns after the edge at 384 ns
     initial begin

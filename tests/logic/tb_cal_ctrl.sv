@@ -5,11 +5,12 @@
 module tb_cal_ctrl;
 
     localparam real PERIOD = 4.0;
+    localparam real SAMPLE_DELAY = 0.6;
 
     // Edge numbers counted from the rst_n release, the first edge after it being 1
     localparam int START_EDGE = 3;
-    localparam int CYCLES_PER_COMPARATOR = 12;
-    localparam int DONE_EDGE = START_EDGE + 1 + 15 * CYCLES_PER_COMPARATOR;
+    localparam int CYCLES_PER_COMPARATOR = 7;
+    localparam int DONE_EDGE = START_EDGE + 15 * CYCLES_PER_COMPARATOR;
     localparam int CYCLE_LIMIT = 256;
     localparam int DONE_TIMEOUT = 400;
     localparam int IDLE_CYCLES = 40;
@@ -20,12 +21,14 @@ module tb_cal_ctrl;
     localparam real HALF_STEP_MV = 1.5;
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic [14:0] d = '0;
+    logic        rst_n = 1'b1;
     logic [89:0] trim;
     logic [15:1] sel;
     logic        cal;
     logic        done;
+
+    logic [15:1] sampled = '0;
+    logic [15:1] latched = '0;
 
     int offset [1:15];
     int failures = 0;
@@ -36,7 +39,7 @@ module tb_cal_ctrl;
     cal_ctrl dut (
         .clk   (clk),
         .rst_n (rst_n),
-        .d     (d),
+        .c     (latched),
         .trim  (trim),
         .sel   (sel),
         .cal   (cal),
@@ -44,6 +47,10 @@ module tb_cal_ctrl;
     );
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // The flops reset on the level of rst_n, which Verilog sees only as an edge, and
+    // the controller's first clock edge is a falling one. Reset falls at time 0.
+    initial #0 rst_n = 1'b0;
 
     // Stop a run that never ends
     always @(posedge clk) begin
@@ -56,9 +63,7 @@ module tb_cal_ctrl;
 
     // Comparator model
 
-    logic [15:1] sampled = '0;
-    logic [15:1] latched = '0;
-    logic [15:1] sel_last_fall = '0;
+    logic [15:1] sel_last_sample = '0;
 
     function automatic logic [5:0] field(input int k);
         return trim[6*k-1 -: 6];
@@ -73,25 +78,21 @@ module tb_cal_ctrl;
         return offset[k] + UNIT * (search_level - 31);
     endfunction
 
-    // Tap k is at the input only while it has been selected for a whole cycle
+    // Sample as PH1E falls, after the falling edge. Tap k is at the input only
+    // while it was selected at the sample before too.
     always @(negedge clk) begin
+        #(SAMPLE_DELAY);
         for (int k = 1; k <= 15; k++)
-            if (cal === 1'b1 && sel[k] === 1'b1 && sel_last_fall[k] === 1'b1)
+            if (cal === 1'b1 && sel[k] === 1'b1 && sel_last_sample[k] === 1'b1)
                 sampled[k] <= threshold(k, level(field(k))) < 0;
             else
                 sampled[k] <= $random(noise_seed) & 1;
-        sel_last_fall <= sel;
+        sel_last_sample <= sel;
     end
 
+    // Decide at the rising edge and hold for a cycle
     always @(posedge clk)
         latched <= sampled;
-
-    // Output register on the falling edge
-    always @(negedge clk or negedge rst_n)
-        if (!rst_n)
-            d <= '0;
-        else
-            d <= latched[15:1];
 
     // Unknown outputs from the first clock edge on
 

@@ -10,98 +10,111 @@ successive-approximation controller in SystemVerilog sets them after each reset 
 ```
  AIN --100 ohm--+                            REFL=T0 ... T16=REFH  (rppd ladder, 16 R)
                 |                                 Tk-1    Tk    Tk+1
-        [sampler: TG + cal mux] --VS--> [fgstage k] <-- [trimdac k]
-                ^ CAL, SEL1..15              | OUT1
-                |                            v
- CLK --> [clkgen] PH1 PH1E PH2 LAT    [gainstage k] --> [latch k + SR hold] --> C[k]
-                                                                          |
- RST_N --> [cal_ctrl] <---- D[14:0] <---- [outreg, CLK falling] <---------+
+   [sampler: boot switch + cal mux] --VS--> [fgstage k] <-- [trimdac k]
+                ^ CAL, SEL1..15              | OUT (FG inverter)
+                |                            v  MIM coupling
+ CLK --> [clkgen] PH1 PH1E PH2 LAT    [latch k + SR hold] --> C[k] --> [outreg] --> D[k-1]
+                                                     |
+ RST_N --> [cal_ctrl, CLK falling] <--- C[15:1] -----+
              | TRIM[89:0], SEL[15:1], CAL, DONE
              +--> bank and sampler
 ```
 
-CLK high is the track and reset phase. The access switch ties each floating gate to its
-inverter output, so the inverter stores its own trip point, while the input capacitor follows
-VS. At the falling edge the access switch opens first (the sample), then the input capacitor
-moves to its tap and the trim units to the tap above or below, and the inverter, the second
-gain stage and the latch resolve the step. The latch fires at the rising edge, a set-reset
-stage holds the decision, and the output register captures it at the next falling edge, so a
-word appears 1.5 cycles after its sample.
+## How it works
 
-After reset release the controller steers the calibration mux to each tap in turn and runs a
-six-trial search (five binary trim bits and a half-step unit) on that comparator. A trial takes
-two cycles, a comparator 12, and the whole calibration 184 cycles. The controller then sets
-DONE and stops its own clock.
+CLK high is the start of the track and reset phase PH1. The access switch ties each floating
+gate (FG) to its inverter output, so the inverter stores its own trip point, and a bootstrapped
+switch tracks AIN onto VS, the common plate node of the 15 input capacitors. The sample is
+taken 0.6 ns after the CLK falling edge (0.49 to 0.88 ns over the corners), when PH1E opens the
+access switch. PH1 then opens the input capacitors' VS switches, and in PH2 each input
+capacitor moves to its own tap and each trim unit to the tap above or below. The FG inverter's
+output is coupled through four MIM units onto a p-input latch, whose gates were held at VSS
+until the sample, so the latch sees only the move since the sample. LAT fires at the next CLK
+rising edge, a set-reset stage holds the decision C until the next LAT, and the output register
+captures it at the next CLK falling edge. A word therefore appears on D one clock cycle after
+the falling edge that took its sample.
+
+While RST_N is low, clkgen holds PH1 and PH1E on, so every comparator sits in auto-zero from
+power-up. After reset release the controller, clocked on the falling edge, steers the
+calibration mux to each tap in turn and runs a six-trial search (five binary trim bits and a
+half-step unit) on that comparator, one trial a cycle: it reads C two nanoseconds after the
+latch decides and sets the next trim code while the trim plates still sit on their tap. A
+comparator takes seven cycles (one for VS to settle on the new tap), the whole calibration 105
+cycles from the third falling edge after release. The controller then clears CAL, sets DONE and
+stops its own clock.
+
+## Pins
+
+The macro is the subcircuit `bhiroq` in cells/bhiroq.sp.
+
+| pin | direction | function |
+|---|---|---|
+| AIN | in | analog input, 0.3 to 0.9 V, from a source of up to 100 ohm |
+| REFH, REFL | in | ladder ends, 0.9 and 0.3 V; about 0.5 mA flows from REFH to REFL |
+| CLK | in | 250 MHz clock, 50% duty cycle |
+| RST_N | in | reset, active low, asynchronous |
+| D0 to D14 | out | thermometer word, D(k-1) high when AIN is above level k |
+| DONE | out | high once calibration has finished |
+| VDD, VSS | supply | 1.14 to 1.32 V, each rail through at most 0.5 ohm |
+| TRIM0 to TRIM89, SEL1 to SEL15, CAL, CTLDONE | in | outputs of the calibration controller |
+| C1 to C15 | out | latch decisions, read by the calibration controller |
+
+The controller (rtl/cal_ctrl.sv) belongs to the macro. In the transistor view it runs in
+ngspice's d_cosim outside the subcircuit, so its outputs and the latch decisions that it reads
+appear as pins. Each of its outputs enters the analog side through a kit gate.
+
+## Timing
+
+| event | when |
+|---|---|
+| RST_N low | comparators in auto-zero; at least two CLK cycles before release |
+| calibration start (CAL rises) | third CLK falling edge after RST_N rises |
+| DONE rises | 105 CLK cycles after CAL rises, just after a falling edge |
+| first valid sample | the falling edge one cycle after DONE rises |
+| its word on D | the next falling edge, one cycle after the sample |
+| latency of every later word | one cycle, from the falling edge that samples to the one that updates D |
+
+The sample at the falling edge on which DONE rises is still taken while the mux drives VS, so
+its word, on D one cycle after DONE, is not valid.
 
 ## Results
 
-Typical is tt, 1.2 V, 25 C. "Schematic" means the hand-written netlists with estimated wire
-loads; no layout is drawn yet.
-
-All figures below come from the CI run of 2026-12-22 on a clean clone of commit 0abfc28
-(`.ci/run`, which runs `signoff run signoff/bhiroq.toml`), on the schematic, unless a row
-names another run. No figure comes from the behavioural model, which is not built yet, or
-from an extracted layout, since nothing is drawn yet. Mismatch rows ran three fixed-seed
-samples a corner.
-
-| figure | typical | slow (ss, 1.14 V, -20 C) | fast (ff, 1.32 V, 95 C) | limit | state |
-|---|---|---|---|---|---|
-| codes of the 200-cycle ramp in order (`convert`) | 16 | 16 | 16 | 16 | met |
-| supply power at 250 MS/s, ladder excluded (`convert`) | 2.41 mW | 1.51 mW | 4.48 mW | 4.0 mW at typical | met |
-| ladder current (`convert`) | 493 uA | 457 uA | 536 uA | reported | - |
-| margin from the latch's decision to the output register's capture (`convert`) | 1.17 ns | 0.85 ns | 1.71 ns | - | - |
-| worst threshold error after calibration (`calibrate`) | 16.5 mV | 41.4 mV (samples 2, 3) | 10.8 mV | 9.375 mV | unmet at every corner |
-| worst threshold error before calibration (`calibrate`) | 18.9 mV | 59.6 mV (samples 2, 3) | 9.2 mV | reported | - |
-| worst DNL after calibration (`calibrate`) | 0.14 LSB | 0.81 LSB (samples 2, 3) | 0.11 LSB | 0.5 LSB | unmet at slow |
-| missing codes (`calibrate`) | 0 | 0 (samples 2, 3) | 0 | 0 | met where it ran; slow sample 1 stopped |
-| cycles from reset release to calibration done (`calibrate`) | 184 | 184 (samples 2, 3) | 184 | 256 | met where it ran; slow sample 1 stopped |
-| input-referred comparator noise, worst of -20 and 95 C (`noise`) | 0.84 mV rms | 0.96 mV rms | 0.94 mV rms | 2.0 mV rms | met |
-| phase margin of the reset loop, worst of -20 and 95 C (`stability`) | 96.9 deg | 93.6 deg | 95.3 deg | 45 deg | met |
-| floating gate's error after the first reset phase, worst of -20 and 95 C (`startup`) | 0.70 mV | 12.3 mV | 0.09 mV | 1.0 mV | unmet at slow |
-| threshold shift from the other slices' current step (`supply_step`, project row) | 0.4 mV | 0 mV | 0 mV | 1.0 mV | met |
-| logic bench failures and unknown outputs after reset (`logic`, Icarus) | 0 and 0 | - | - | 0 | met |
-| planted fault `early_decision` (decisions one cycle early) caught by the logic bench | caught | - | - | caught | met |
-| CPU seconds a converter cycle (`convert`, 403 cycles, eight runs side by side) | 8.40 s | 8.75 s | 8.21 s | aim 2 s | missed |
-| CI wall time on 8 cores (`.ci/run`, the whole run) | 6,402 s (107 min) | | | aim 30 min | missed |
-
-Slow sample 1 of `calibrate` stopped at 481 ns with "timestep too small", so it printed no
-figures; its rows fail at slow for that reason too. The calibrated thresholds miss their limit
-at every corner, and at fast calibration leaves them slightly worse than before it: in
-conversion the input capacitors kick the ladder at the start of each evaluation and the taps
-have not settled at the decision, which calibration does not see, and working runs show a
-second coupling of the same sign that is not found yet (doc/failures.md). The supply_step
-bench resolves 0.4 mV, one step of its ramp, so 0 mV means less than that. The rows that are
-not built yet (SNDR and the model's agreement from the behavioural model, the flow of the
-controller, the drawn bank) are on the pending list.
-
-The verdict of that run was SIGNOFF OPEN: everything that failed is on signoff/pending, the
-whole list of open items with their best figures, which `make test` prints.
+RESULTS
 
 ## Use
 
 You need ngspice 45 with its Icarus code model (ivlng), Icarus Verilog 13, Yosys with read_slang,
-Python 3 with numpy and pytest, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, and the
-sign-off command `signoff`. Two commands do everything:
+Python 3.10 or later (numpy and pytest are installed by `make` where missing), GNU make,
+`patch`, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges
+every row of the specification. Two commands do the whole job on a fresh machine:
 
-| command | what it does |
-|---|---|
-| `make convert` | builds the controller for co-simulation, then runs the converter on transistors at the typical corner: start-up calibration, then a 200-cycle ramp, and prints its codes and power |
-| `make test` | what CI runs: builds everything, runs the Python tests, the logic synthesis check and the co-simulation test, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| command | what it does | time on 8 cores |
+|---|---|---|
+| `make convert` | builds the controller for co-simulation, then runs the converter on transistors at the typical corner: start-up calibration, then a 200-cycle ramp; prints the cycle reached every 30 s, then its codes and power | about 25 min |
+| `make test` | what CI runs: builds everything, runs the Python tests, the logic synthesis check and the co-simulation test, runs `signoff run` on each configuration in signoff/, and prints signoff/pending | TESTTIME |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that fails is on signoff/pending.
 
-Other targets: `make calibrate`, `make noise`, `make stability`, `make startup` run one bench
-at the typical corner, and `make logic-bench` runs the controller's self-checking bench.
+Other targets:
+
+| command | what it does | time |
+|---|---|---|
+| `make calibrate` | the calibrate bench at typical without mismatch: untrimmed levels, calibration, calibrated levels | about 25 min |
+| `make startup`, `make stability`, `make noise` | one comparator bench at the typical corner | under 1 min each |
+| `make conversion-vs-calibration` | every level's threshold in conversion and in the calibration configuration at every corner, written to doc/conversion_vs_calibration.md | about 30 min |
+| `make blocks` | the block benches of clkgen, comparator, sampler and output register at slow, typical and fast | about 15 min |
+| `make logic-bench` | the controller's self-checking bench in Icarus | seconds |
+| `make pytest` | the measurement code's tests | seconds |
 
 ## Files
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block: ladder, sampler, fgstage, trimdac, gainstage, latch, clkgen, outreg, and the levels slice, bank and bhiroq |
+| cells/ | one SPICE subcircuit per block: ladder, sampler, fgstage, trimdac, gainstage (the latch's input coupling), latch, clkgen, outreg, and the levels slice, bank, core and bhiroq |
 | rtl/ | the calibration controller (SystemVerilog) |
 | benches/ | ngspice decks of the sign-off benches, block benches under blocks/, and the Verilog tops that ngspice's d_cosim runs |
-| bhiroq/ | Python measurement code of the benches |
+| bhiroq/ | Python measurement code of the benches, the CPU-time probe and the progress reporter |
 | tests/ | pytest tests, the Icarus logic bench, the co-simulation test and the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, switch and sampler notes |
+| doc/ | design review, design failures, block notes (clkgen, comparator, sampler, switches) and the conversion-against-calibration record |

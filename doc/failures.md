@@ -13,10 +13,13 @@ still open (access switch, below).
 ## Reset loop too slow at the slow corner
 
 The `startup` bench found the floating gate 12.3 mV from its final level at the end of the first
-reset phase at slow, -20 C (limit 1.0 mV). The 2u access switch is 13 to 21 kohm there and the
-loop settles with a time constant of about 0.68 ns, not the 0.3 ns estimated from the typical
-corner. Not fixed yet: the access switch and the inverter's transconductance must make the loop
-about twice as fast at slow. Listed in signoff/pending.
+reset phase at slow, -20 C (limit 1.0 mV). The 2u access switch was 13 to 21 kohm there, the
+inverter gave 0.52 mS, and the loop settled with a time constant of about 0.68 ns. A first
+redesign still gave 15.9 mV: the inverter's unity gain was 0.40 GHz, the plates and trim rails
+settled slowly, and the bench started with floating plates. Fix: a 12u/4u inverter with its
+trip point near 0.5 V, where an n access switch (6u, 2.4 kohm at slow) conducts, per-plate PH1
+switches in the trim DAC, and the bench starts in reset as clkgen now holds it. startup is
+0.76 mV at slow, -20 C (doc/comparator.md).
 
 ## Bench ran its transient twice
 
@@ -81,24 +84,52 @@ depended on the previous decision. Fix: LAT is a pulse that ends about 0.3 ns af
 (0.78 ns after the rising clock edge at typical, 0.94 ns at slow), and the set-reset stage holds
 the decision. The residual on VS fell from 4.9 to 1.3 mV (doc/sampler.md).
 
-## Calibration stopped at the slow corner (open)
+## Calibration stopped at the slow corner
 
 In the first whole CI run (2026-12-22, commit d8954d6), `calibrate` at slow with mismatch
-sample 1 stopped at 481 ns, 39 cycles into the calibration, with "Timestep too small" and no
-cause recorded, so that sample printed no calibrated levels and no cal_cycles. Samples 2 and 3
-ran through. Attempt: `.option rshunt=1e12` (1 Tohm from every node to ground), for a node
-that is held only by switches that are off. The deck cut at 520 ns then ran past 481 ns, but
-the whole slow run of sample 3 stopped at 541 ns in the same way, so the option only moved the
-failure and was taken out again. Runs with gear integration and with the d_cosim truncation
-tolerance were stopped before 481 ns and decide nothing. Cause: not found; it is listed in
-signoff/pending under the rows that the lost sample fails.
+sample 1 stopped at 481 ns, 39 cycles into the calibration, with "Timestep too small", so that
+sample printed no calibrated levels and no cal_cycles. Samples 2 and 3 ran through. A first
+attempt, `.option rshunt=1e12`, only moved the stop to 541 ns in sample 3 and was taken out.
+
+Cause: the bench read the latch outputs through an adc_bridge whose in_low equalled its
+in_high (0.5 VDD). At slow the first latch took 1.7 ns to decide near its threshold and left
+runts on C that sat between 0.2 and 0.8 VDD for about a nanosecond. A bridge without
+hysteresis toggles on such a slow edge, and each toggle made the controller's d_cosim instance
+move its outputs, which ngspice then had to resolve in steps too small to take. A working copy
+of the first converter whose bridges had in_low 0.3 VDD and in_high 0.7 VDD, cut at 560 ns, ran
+through at slow in samples 1 and 2 (`signoff sim ... calibrate --corner slow --samples 2`,
+2026-12-23, schematic), where sample 1 had stopped at 481 ns before. Such a bridge does not
+toggle on a runt, but it reports X between its limits, which is no fix (next entry). Fix: the
+latch was redesigned to resolve within LAT at slow, and every latch and flip-flop output
+passes a Schmitt stage before a mid-rail bridge.
+
+## Bridges that report X counted extra clock edges
+
+With every adc_bridge set to in_low 0.3 VDD and in_high 0.7 VDD, the first `convert` and
+`calibrate` runs of the new comparator at typical counted up to twice as many clock edges as
+there were cycles once calibration had ended, and the run slowed down. An adc_bridge reports X
+between its limits, and Verilog counts 0 to X and X to 1 as two rising edges, so the bench tops
+and the controller saw extra edges wherever a time point fell inside an edge. Fix: the clock,
+strobe and reset, which come from the bench's sources, pass mid-rail bridges, and the latch and
+flip-flop outputs pass an XSPICE hyst stage (rising at 0.7 VDD, falling at 0.3 VDD) before a
+mid-rail bridge, which is hysteresis without an X state.
+
+## Behavioural sources in series with the taps
+
+The first deck of the conversion-against-calibration run offset each mux tap by a behavioural
+source `v = v(delta)` in series with the ladder tap. The transient took about ten times as long
+as the converter's (12 ns did not finish in 100 s, against 18 s with plain sources). Fix: linear
+E sources of gain 1 from the offset node.
 
 ## Converter bench gave no CPU time
 
 In the same CI run the `convert` bench reached 16 codes at every corner, but its measurement
 stopped with "the run log gives no total analysis time": ngspice prints that line by itself
-only in batch runs without a control section, and the deck has one. Fix: `rusage time` after
-the transient in `convert`.
+only in batch runs without a control section, and the deck has one. The first fix, `rusage
+time` after the transient, printed elapsed time, not CPU time, so eight runs side by side
+inflated it. Fix: the decks run `bhiroq/cpu_time.py` from their control section, which reads
+the user and system time of the ngspice process from /proc, and `seconds_per_cycle` is that
+CPU time over the cycles simulated.
 
 ## Thresholds in conversion differ from those in calibration (open)
 
@@ -143,3 +174,64 @@ the statistics with Yosys `tee -o /dev/stdout`, which reopens standard output an
 file that CI writes to. Fix: the statistics go to build/logic/stat.txt and are printed with
 `cat`. The test result of that run was read again by running pytest in the same clone (108
 passed).
+
+## Unknown controller outputs before the first falling edge
+
+When the controller moved to the falling clock edge for one trial a cycle, the logic bench
+found its outputs unknown in the first half cycle: the bench held rst_n low from time 0, which
+Verilog sees as no edge, and the reset synchroniser's first clock edge now came 2 ns later than
+the bench's first check. The flip-flops reset on the level of RESET_B in silicon. Fix: the
+bench starts rst_n high and drops it at time 0, as the d_cosim tops already did, so the
+asynchronous reset acts at once.
+
+## Latch and decision path at the slow corner
+
+- The set-reset hold, driven straight from the latch's outputs, loaded them differently with
+  what it held, and its state set the next decision's offset (1.9 mV at slow, a 4.7 mV window
+  at fast). Fix: inverters between the latch and a NAND hold (0.06 mV).
+- An n-pair latch with its inputs near the 0.5 V trip point never resolved at slow, -20 C, where
+  both pair types are nearly off, and the threshold memory read 33 mV. Fix: the FG inverter's
+  output is coupled through 4 MIM units onto a p pair whose gates are held at VSS until the
+  sample.
+- The latch-gate hold on PH1E erased the input 0.2 ns into the decision, because PH1E rises
+  while LAT is still high. Fix: hold devices in series gated by PH1E and the inverted LAT.
+- An n-input latch with AC-coupled gates held at VDD gave a 14 mV window and about 27 mV of
+  offset, because the two coupling networks took the strobe's kickback differently. Rejected.
+- A free-running inverter gain stage carried 40 mV of the previous decision into PH2 through its
+  0.7 ns output pole at slow. Fix: removed; the FG inverter drives the latch gates directly.
+- 4u trim rail switches gave a trim step of 1.09 mV at slow. 12u switches give 1.94 mV, still
+  short of 3 mV (open, signoff/pending).
+- The VS plate switch's 2u/4u driver let it overlap PH2 by 23 ps at slow. Fix: a 6u/12u driver,
+  off 23 ps before PH2.
+- Releasing the latch-gate hold at PH2L, 0.5 ns before LAT, to make the decision depend on the
+  end of PH2 alone (a working copy at slow, 2026-12-23) moved the threshold out of the
+  comparator bench's search window. Not kept; PH2L reaches the slices unused (attempt 1 on the
+  decision window, signoff/pending).
+
+## Clock phase generator
+
+- A low-threshold NOR3 sensing the late ramp drifted down at slow and moved PH2L by about
+  0.7 ns. Fix: an n-leaning inverter sensor on a two-pole ramp whose mean sits near its
+  threshold.
+- Ending LAT on a rising ramp gave LAT 1.0 to 2.1 ns over the corners, because the apparent
+  threshold rises at slow. Fix: LAT ends on a falling ramp of the inverted clock.
+- 5u/10u drivers on 345 fF gave 140 to 270 ps edges. Fix: 12u/24u drivers with 15u buffers.
+- In a .control section `{vdd}` is not substituted, `min` and `max` take one vector, and vectors
+  vanish when a second `tran` starts. Fix: the bench measures the supply, uses `vecmin` and
+  `vecmax`, and carries its failure count with `set`.
+
+## Bootstrapped sampler
+
+- An NMOS body at VSS under the boosted gate sees AIN + VDD, 2.2 V at fast, over the 1.5 V
+  rating. Fix: the devices on the boosted gate sit in an isolated p-well tied to the bottom
+  plate.
+- A gate pull-down to the bottom plate, driven from the hold node, locked up at high input at
+  slow, so the switch stayed on in PH2. Fix: the gate falls to VSS through a cascode on PH1B.
+- Without `xtrack` the hold node rose with the gate to about 1.2 V and the gate sagged. Fix: a
+  weak NMOS from hold to the bottom plate.
+- A 0.5u `xoff`, meant to cut leakage, leaked 26 nA against 3.7 nA at 0.13u (halo implants) and
+  tripled the droop. Fix: NMOS at minimum length, a 0.3u PMOS `xcharge`.
+- With the pull-down and its cascode of one width, gate to stack reached 1.50 V at fast during
+  turn-off. Fix: the cascode is four times the pull-down.
+- Uniform 4u tap switches left VS 0.77 mV off at the first trial at slow. Fix: each tap switch
+  is sized for its own tap voltage.

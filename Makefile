@@ -48,7 +48,7 @@ conversion-vs-calibration: cosim deps
 
 # block benches for design work, at each corner, results in the block notes under doc/
 BLOCK_BENCHES := clkgen_timing comparator slice_memory latch_resolve sampler_residual \
-	sampler_taps sampler_boost switch_ron outreg_capture supply_step
+	sampler_taps sampler_boost switch_ron outreg_capture supply_step power_split
 
 blocks: cosim
 	@status=0; for bench in $(BLOCK_BENCHES); do \

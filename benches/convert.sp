@@ -13,10 +13,11 @@ Bhiroq converter: start-up calibration, then a 200-cycle ramp at 250 MS/s
 .param tramp=480n
 
 * supply through 0.5 ohm of package and grid in VDD and again in VSS, the largest supply
-* impedance that the datasheet allows (review case C1). It ramps up in 2 ns and the
+* impedance that the datasheet allows (review case C1). It ramps up in 8 ns, because a 2 ns
+* ramp stopped slow mismatch samples with "timestep too small" during the ramp, and the
 * transient starts from zero, because the operating point of a bank of latches does not
 * converge reliably
-vvdd vdd0 0 pwl(0 0 2n {vdd})
+vvdd vdd0 0 pwl(0 0 8n {vdd})
 rvdd vdd0 vsupply 0.5
 rvss vssm 0 0.5
 

@@ -12,7 +12,7 @@ Bhiroq threshold in conversion against the calibration configuration
 .param trelease=9n
 
 * supply through 0.5 ohm in VDD and again in VSS
-vvdd vdd0 0 pwl(0 0 2n {vdd})
+vvdd vdd0 0 pwl(0 0 8n {vdd})
 rvdd vdd0 vsupply 0.5
 rvss vssm 0 0.5
 

@@ -32,17 +32,17 @@ convert: cosim deps
 	$(call watched,convert,323,typical)
 
 calibrate: cosim deps
-	$(call watched,calibrate,281,typical,--samples 0)
+	$(call watched,calibrate,251,typical,--samples 0)
 
 noise stability startup: cosim
 	$(SIM) $@ --corner typical
 
 # every level at every corner without mismatch, recorded in doc/
 conversion-vs-calibration: cosim deps
-	@echo "== conv_vs_cal at typical, slow and fast, 260 cycles each"
+	@echo "== conv_vs_cal at typical, slow and fast, 266 cycles each"
 	@$(SIM) conv_vs_cal & pid=$$!; \
 	$(PYTHON) -m bhiroq.progress --log build/signoff/bhiroq.sim.conv_vs_cal/spec/conv_vs_cal/slow/run.log \
-	  --cycles 260 --pid $$pid; \
+	  --cycles 266 --pid $$pid; \
 	wait $$pid
 	$(PYTHON) -m bhiroq.convcal_record
 

@@ -7,7 +7,7 @@ Bhiroq calibration: pre-trim levels, start-up calibration, calibrated levels
 .include "../cells/bhiroq.sp"
 
 * timeline: clock rises at 4 ns * n, reset released after the 2nd edge; untrimmed levels
-* bisected while the bench holds the controller in reset, calibration from cycle 81,
+* bisected while the bench holds the controller in reset, calibration from cycle 66,
 * levels bisected again once it is done
 .param tclk=4n
 .param trelease=9n
@@ -165,14 +165,14 @@ abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dco
 .option klu
 
 .control
-tran 400p 1124n uic
+tran 400p 1004n uic
 shell python3 $ROOT/bhiroq/cpu_time.py
 * calibration counts from the controller's own reset release
 meas tran t_release when v(ctlrst)=v(half) rise=1
 meas tran t_done when v(done)=v(half) rise=1
 let cal_cycles = (t_done - t_release) / 4n
 print cal_cycles
-meas tran refl_pin avg v(refl) from=20n to=1120n
-meas tran refh_pin avg v(refh) from=20n to=1120n
+meas tran refl_pin avg v(refl) from=20n to=1000n
+meas tran refh_pin avg v(refh) from=20n to=1000n
 .endc
 .end

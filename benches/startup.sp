@@ -72,6 +72,7 @@ cch ch 0 3f
 .ic v(xlow.fg)=0 v(xhigh.fg)={vdd}
 
 .save v(xlow.fg) v(xhigh.fg) v(ph1el) v(ph1eh) v(vsupply)
+.option klu
 
 .control
 * run seven cycles

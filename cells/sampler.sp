@@ -23,7 +23,7 @@ xcascode gate VDD stack bottom sg13_lv_nmos w=6u l=0.13u ng=2 $ four times xoff 
 xfollow bottom gate AIN bottom sg13_lv_nmos w=8u l=0.13u ng=2 $ bottom plate on AIN within 0.2 ns of the lift at slow
 xtrack hold gate bottom bottom sg13_lv_nmos w=0.5u l=0.13u $ without it hold floated up to 1.2 V and the gate sagged at slow; small, so xholdup wins at turn-off
 xin AIN gate VS bottom sg13_lv_nmos w=32u l=0.13u ng=8 $ 28 to 30 ohm at slow over 0.3 to 0.9 V, VS within 0.15 mV
-xwell bottom VDD VSS isolbox w=14u l=8u $ area estimate of the four devices; its diodes load only the bottom plate
+cwell bottom VDD 84f $ junction of the isolated p-well to its deep n-well at zero bias, 14 x 8 um: the kit's isolbox diode stopped the slow converter
 
 * Size each tap switch to about 2.4 kohm or less at slow on its own tap, so VS reaches a new tap
 * at the first trial. Mid-rail taps need the widest gates, and every width loads VS in conversion.

@@ -7,7 +7,7 @@ Bhiroq threshold in conversion against the calibration configuration
 * through AIN, and in the calibration configuration through the mux, whose tap input the
 * bench offsets by a series source. The difference is what calibration cannot see.
 * timeline: clock rises at 4 ns * n, reset released after the 2nd edge, conversion
-* bisection from cycle 4, calibration bisection from cycle 125
+* bisection from cycle 8, calibration bisection from cycle 129
 .param tclk=4n
 .param trelease=9n
 
@@ -141,8 +141,8 @@ abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dco
 .option klu
 
 .control
-tran 400p 1048n uic
-meas tran refl_pin avg v(refl) from=20n to=1040n
-meas tran refh_pin avg v(refh) from=20n to=1040n
+tran 400p 1064n uic
+meas tran refl_pin avg v(refl) from=20n to=1060n
+meas tran refh_pin avg v(refh) from=20n to=1060n
 .endc
 .end

@@ -13,10 +13,10 @@ module calibrate_top (
 
     localparam int PRE_START = 4;
     localparam int PRE_WINDOW = 4608;
-    localparam int PRE_STEPS = 5;
+    localparam int PRE_STEPS = 4;
     localparam int POST_GAP = 2;
     localparam int POST_WINDOW = 3072;
-    localparam int POST_STEPS = 6;
+    localparam int POST_STEPS = 5;
 
     logic        clk;
     logic        rst_n;

@@ -8,7 +8,7 @@ module conv_cal_top (
     output logic [31:0]  dout0
 );
 
-    localparam int START = 4;
+    localparam int START = 8;
     localparam int WINDOW = 3840;
     localparam int STEPS = 8;
 

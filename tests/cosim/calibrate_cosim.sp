@@ -48,7 +48,7 @@ aprobe [done cal ctlrst] [done_a cal_a ctlrst_a] to_analog
 
 .control
 set num_threads=1
-tran 50p 1160n
+tran 50p 1010n
 meas tran held_start find v(held) at=10n
 meas tran first_step when v(held)=0.35 rise=1
 meas tran cal_rise when v(cal_a)=0.6 rise=1

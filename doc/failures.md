@@ -235,3 +235,15 @@ asynchronous reset acts at once.
   turn-off. Fix: the cascode is four times the pull-down.
 - Uniform 4u tap switches left VS 0.77 mV off at the first trial at slow. Fix: each tap switch
   is sized for its own tap voltage.
+
+## Power-up stopped at slow with mismatch
+
+The first CI run of the redesigned converter (2026-12-23, commit 76511f4) stopped `calibrate`
+at slow in mismatch samples 1 and 2 with "timestep too small" at 1.42 and 1.48 ns, while the
+supply was still ramping (2 ns ramp); ngspice named the isolated well's diode of the sampler in
+one of them. Replacing that diode by its junction capacitance, or shunting every node with
+1 Tohm, stopped the runs at the same instants (working runs cut at 40 ns), so neither was the
+cause, and the diode was kept. With the supply ramped over 8 ns all three slow samples ran
+through the ramp and the reset release at 9 ns (working run cut at 40 ns, ten cycles). Fix: the
+converter benches ramp the supply over 8 ns. The exact node was not isolated; a real supply
+ramps over microseconds.

@@ -123,8 +123,9 @@ finding was measured and fixed in the plan. The test or run that covers it is na
        bootstrapped input switch and faster reset loops bring VS within 0.3 mV of its source
        at the sample.
      - ``make conversion-vs-calibration`` (bench ``conv_vs_cal``) prints both thresholds of
-       every level and their difference at every corner (doc/conversion_vs_calibration.md);
-       the ``comparator`` bench's TK-kick case; ``thr_err`` at every corner.
+       every level and their difference at every corner; its first run did not finish
+       (signoff/pending). The ``comparator`` bench's TK-kick case; ``thr_err`` at every
+       corner (18.3 to 27.5 mV in the CI run of 2026-12-23, open).
    * - F2
      - Letting all 15 plates follow VS in calibration pulled tap k by up to 11 mV at typical.
      - Would block thr_err
@@ -147,7 +148,8 @@ finding was measured and fixed in the plan. The test or run that covers it is na
      - Blocks thr_err at slow
      - F1 and F3 remove most of it; the access switch's injection is cancelled by
        half-width dummies in antiphase.
-     - ``thr_err_pretrim`` printed by ``calibrate`` at every corner with mismatch.
+     - ``thr_err_pretrim`` printed by ``calibrate`` at every corner with mismatch: 41.5 to
+       60.9 mV in the CI run of 2026-12-23, beyond the 30 mV budget (open).
    * - F5
      - At slow the latch took 1.7 ns to decide near its threshold and left runts on C, which
        the calibrate bench read through a bridge without hysteresis. Calibrate at slow,
@@ -156,8 +158,9 @@ finding was measured and fixed in the plan. The test or run that covers it is na
      - A p-input latch fed through MIM coupling, which resolves a 1 mV step in 0.72 ns at
        slow, inside LAT but later than the 0.5 ns aimed at (open), and a Schmitt stage before
        every bridge that reads a latch or flip-flop output.
-     - Bench ``latch_resolve`` at slow; ``calibrate`` at slow runs through in every sample
-       (doc/failures.md).
+     - Bench ``latch_resolve`` at slow (0.72 ns); in the CI run of 2026-12-23 ``calibrate``
+       ran through at slow in every sample, but typical sample 1 stopped in calibration, cause
+       not found (doc/failures.md).
    * - F6
      - clkgen took 1.10 mW at typical against a 0.4 mW budget that the phase loads alone
        exceed.
@@ -169,7 +172,9 @@ finding was measured and fixed in the plan. The test or run that covers it is na
      - A converter cycle cost 6 to 8 s of CPU and CI took 107 of its 120 minutes.
      - Blocks every later landing
      - KLU in every transient bench, one trial a cycle in calibration (105 cycles in
-       place of 184), fewer flip-flop devices, CPU time read from the ngspice process.
+       place of 184), bisections no finer than the rows need, fewer flip-flop devices, CPU
+       time read from the ngspice process. The slices came out with more devices (114 in
+       place of 105).
      - ``convert`` and ``calibrate`` print ``seconds_per_cycle``; the CI wall time in the
        README.
 

@@ -108,7 +108,7 @@ let sampler_mw = sampler_ma * supply_v * 1e3
 let clkgen_mw = clkgen_ma * supply_v * 1e3
 let bank_mw = bank_ma * supply_v * 1e3
 let outreg_mw = outreg_ma * supply_v * 1e3
-let total_mw = -supply_ma * vdd * 1e3
+let total_mw = -supply_ma * supply_v * 1e3
 print logic_mw sampler_mw clkgen_mw bank_mw outreg_mw total_mw
 .endc
 .end

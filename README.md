@@ -79,7 +79,94 @@ its word, on D one cycle after DONE, is not valid.
 
 ## Results
 
-RESULTS
+Typical is tt, 1.2 V, 25 C; slow is ss, 1.14 V, -20 C; fast is ff, 1.32 V, 95 C. Every figure
+comes from the schematic: the hand-written netlists with estimated wire loads. No layout is
+drawn and no behavioural model exists yet.
+
+### Converter
+
+From the CI run of 2026-12-23 on a clean clone of commit 7402d75 (`.ci/run`, which runs
+`signoff run signoff/bhiroq.toml`). Mismatch rows ran three fixed-seed samples a corner.
+
+| figure (bench) | typical | slow | fast | limit | state |
+|---|---|---|---|---|---|
+| codes of the 200-cycle ramp in order (`convert`) | 16 | 16 | 16 | 16 | met |
+| supply power at 250 MS/s, ladder excluded (`convert`) | 4.31 mW | 2.96 mW | 8.05 mW | 4.0 mW at typical | unmet |
+| ladder current (`convert`) | 501 uA | 464 uA | 545 uA | reported | - |
+| latest latch decision after the rising edge (`convert`) | 0.59 ns | 1.01 ns | 0.41 ns | - | - |
+| margin from that decision to the output register's capture (`convert`) | 1.41 ns | 0.99 ns | 1.59 ns | - | - |
+| worst threshold error after calibration (`calibrate`) | 20.0 mV | 27.5 mV | 24.9 mV | 9.375 mV | unmet |
+| worst threshold error before calibration (`calibrate`) | 48.2 mV | 42.1 mV | 60.9 mV | reported | - |
+| worst DNL after calibration (`calibrate`) | 0.33 LSB | 0.33 LSB | 0.30 LSB | 0.5 LSB | open: typical sample 1 stopped |
+| missing codes (`calibrate`) | 0 | 0 | 0 | 0 | open: typical sample 1 stopped |
+| cycles from the controller's reset release to DONE (`calibrate`) | 107 | 107 | 107 | 256 | open: typical sample 1 stopped |
+| input-referred comparator noise, worst of -20 and 95 C (`noise`, an estimate from .noise) | 0.85 mV rms | 0.78 mV rms | 0.93 mV rms | 2.0 mV rms | met |
+| phase margin of the reset loop, worst of -20 and 95 C (`stability`) | 89.1 deg | 87.4 deg | 88.5 deg | 45 deg | met |
+| floating gate's error after the first reset phase, worst of -20 and 95 C (`startup`) | 0.004 mV | 0.76 mV | 0.003 mV | 1.0 mV | met |
+| threshold shift from the other slices' current step (`supply_step`, project row) | 0 mV | 0 mV | 0 mV | 1.0 mV | met |
+| logic bench failures and unknown outputs after reset (`logic`, Icarus) | 0 and 0 | - | - | 0 | met |
+| planted faults `early_decision` (logic) and `slow_reset_switch` (access switch 6u typed 0.6u) | both caught | - | - | caught | met |
+| CPU seconds a cycle (`convert`, 323 cycles) | 9.03 s | 8.56 s | 9.44 s | aim 5 s | missed |
+| CPU seconds a cycle (`calibrate`, 251 cycles, worst sample) | 11.0 s (fast, sample 3) | | | - | - |
+| CI wall time on 8 cores (`.ci/run`, the whole run) | 5,666 s (94 min) | | | 90 min | missed |
+
+The DNL, missing-code and cycle figures are those of the samples that ran: at typical, mismatch
+sample 1 stopped with "timestep too small" at 549 ns, in calibration, and printed nothing, so
+those rows are open at typical (doc/failures.md). The calibrated thresholds miss their limit
+because the levels in conversion sit up to about 16 mV from where calibration sees them and
+the untrimmed spread exceeds its budget; signoff/pending gives the figures. The CPU figures are
+ngspice's own CPU time with the other CI runs side by side (eight at a time, and for part of the
+run four lower-priority simulations of this session as well), so they are upper bounds. The CI wall time was measured the same way; alone the run should be
+shorter, but it was not measured alone. The verdict of that run was SIGNOFF FAIL: power,
+missing_codes and cal_cycles were missing from signoff/pending at that commit, and the pending
+list was then set to what the run measured (the same five rows plus the rows of parts not
+built yet). The only later change to a deck that a row reads is KLU in the startup deck,
+rerun at every corner with the same worst figure (0.7565 mV).
+
+### Power by block
+
+From bench `power_split` at typical (schematic, run of 2026-12-23): the core's blocks on their
+own supply branches, converting a ramp over the input range for 20 cycles, without
+calibration.
+
+| block | power |
+|---|---|
+| comparator bank (15 slices) | 2.32 mW |
+| clkgen | 1.83 mW |
+| output register | 0.12 mW |
+| sampler | 0.05 mW |
+| controller input buffers | below 1 uW |
+| all | 4.31 mW |
+
+The FG inverters conduct while they auto-zero, and the clock phases drive the larger switches
+that settle the slow corner, so the bank and clkgen take most of it. The controller's leakage
+from the flow is not reported yet (the flow is not built).
+
+
+### Blocks
+
+Block benches on the schematic, without mismatch, run on 2026-12-23 while the blocks were
+designed (`signoff sim signoff/bhiroq.toml BENCH --corner CORNER`). The block notes in doc/
+give every figure and how it was measured.
+
+| figure (bench) | slow | typical | fast | target | state |
+|---|---|---|---|---|---|
+| PH1, its rise to PH1E's fall (`clkgen_timing`) | 2.44 ns | 2.33 ns | 2.24 ns | 2.2 to 2.6 ns | met |
+| PH2, its rise to LAT (`clkgen_timing`) | 1.11 ns | 1.34 ns | 1.51 ns | 1.1 ns or more | met |
+| worst non-overlap (`clkgen_timing`) | 134 ps | 99 ps | 72 ps | 100 ps or less | missed at slow |
+| PH1E against PH1EB at the far end (`clkgen_timing`) | 8.3 ps | 5.1 ps | 4.8 ps | 10 ps or less | met |
+| clkgen supply power, estimated loads (`clkgen_timing`) | 1.35 mW | 1.54 mW | 2.02 mW | 0.8 mW at typical | missed |
+| FG spread over VS 0.3 to 0.9 V at the sample (`slice_memory`) | 0.30 mV | | | 0.2 mV | missed |
+| threshold move with the previous decision (`slice_memory`) | 0.06 mV | | | 1.0 mV | met |
+| threshold against the tap, code 10000 (`comparator`) | -10.4 mV | -11.4 mV | -17.0 mV | within 30 mV | met |
+| trim step (`comparator`) | 1.94 mV | 2.96 mV | 3.01 mV | about 3 mV | missed at slow |
+| threshold shift from a 17 mV tap kick at the start of PH2 (`comparator`) | 4.00 mV | 1.66 mV | 1.12 mV | 0.5 mV | missed |
+| latch, 1 mV from the threshold, LAT to a settled C (`latch_resolve`) | 0.72 ns | | | within LAT (0.5 ns aimed at) | met within LAT |
+| VS against its source at the sample, worst level (`sampler_residual`) | 0.14 mV | 0.019 mV | 0.029 mV | 0.3 mV | met |
+| VS against the new tap at the first trial (`sampler_taps`) | 0.041 mV | 0.027 mV | 0.017 mV | 0.3 mV at slow | met |
+| bootstrapped switch, 0.3 to 0.9 V (`switch_ron`) | 28.4 to 29.9 ohm | 25.0 to 26.5 ohm | 25.3 to 25.7 ohm | constant | met |
+| boost droop in a 2 us PH1 at 95 C (`sampler_boost`) | | | 18 mV/us | recorded | - |
+| worst terminal difference of a sampler device (`sampler_boost`) | | | 1.48 V | 1.5 V | met |
 
 ## Use
 
@@ -91,7 +178,7 @@ every row of the specification. Two commands do the whole job on a fresh machine
 | command | what it does | time on 8 cores |
 |---|---|---|
 | `make convert` | builds the controller for co-simulation, then runs the converter on transistors at the typical corner: start-up calibration, then a 200-cycle ramp; prints the cycle reached every 30 s, then its codes and power | about 25 min |
-| `make test` | what CI runs: builds everything, runs the Python tests, the logic synthesis check and the co-simulation test, runs `signoff run` on each configuration in signoff/, and prints signoff/pending | TESTTIME |
+| `make test` | what CI runs: builds everything, runs the Python tests, the logic synthesis check and the co-simulation test, runs `signoff run` on each configuration in signoff/, and prints signoff/pending | about 94 min |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that fails is on signoff/pending.

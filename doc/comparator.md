@@ -65,8 +65,8 @@ with trim code 10000 and h clear unless a row says otherwise. Thresholds are aga
 | decision memory (held-input bisection) | 0.06 mV | | | slice_memory |
 | latch, 1 mV from the threshold, LAT to C at 0.8 or 0.2 VDD | 0.63 ns rising, 0.72 ns falling | | | latch_resolve |
 
-The typical and fast startup errors are below what the sign-off tool accepts as a figure in mV,
-so that row needs `as_printed` for `fg_error_mv` in the bench's entry.
+The typical and fast startup errors are below what the sign-off tool accepts as a figure in mV
+by default, so the bench's entry in signoff/bhiroq.toml lists `fg_error_mv` under `as_printed`.
 
 ## Limits of this cut
 

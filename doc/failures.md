@@ -247,3 +247,29 @@ cause, and the diode was kept. With the supply ramped over 8 ns all three slow s
 through the ramp and the reset release at 9 ns (working run cut at 40 ns, ten cycles). Fix: the
 converter benches ramp the supply over 8 ns. The exact node was not isolated; a real supply
 ramps over microseconds.
+
+The next CI run (commit 7c9e7d5) then stopped `convert` at slow at 337 ns, in calibration, with
+"timestep too small" on the same isolated-well diode. The well stays reverse biased in
+operation, so the schematic now models its junction to the deep n-well as its zero-bias
+capacitance (84 fF for 14 by 8 um, from the kit's 0.97 fF/um2 and 0.44 fF/um), and the
+drawn bank's extraction will bring the real junction back.
+
+## Calibration stopped at typical, sample 1 (open)
+
+In the CI run of 2026-12-23 (commit 7402d75) `calibrate` at typical with mismatch sample 1
+stopped at 549 ns, cycle 137, in the calibration of comparator 10, with "timestep too small"
+and no cause named; the other eight samples ran through. That sample printed no levels, so the
+rows that read it (thr_err, dnl, missing_codes, cal_cycles) fail at typical and stay in
+signoff/pending. Cause not found. Suspects are the comparators that are parked during another
+one's calibration, whose input-capacitor plates float in PH1 in this design, and the trim
+plates, which ngspice named as singular nodes during power-up.
+
+## Calibration misses its threshold in conversion (open)
+
+The same CI run ended every sample that ran with thr_err of 18.3 to 27.5 mV (limit 9.375 mV).
+Before trimming the levels spread to 41.5 to 60.9 mV from their taps, beyond the 30 mV budget,
+and at typical, sample 2, level 3 the controller chose code 24 (about +25 mV) where conversion
+needed about +39 mV: the threshold in conversion sits some 13 mV below the one that
+calibration sees. This is review case F1, which the decision window (the tap kick at the start
+of PH2 still counts, 4.0 mV at slow for a 17 mV kick) and the larger untrimmed spread leave
+open. Attempt 2 of 3 on thr_err (attempt 1, the quarter-resistance ladder, is above).

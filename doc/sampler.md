@@ -39,7 +39,7 @@ in the header of `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_par
 kit's README gives 1.2 V as the nominal supply of the thin-oxide devices. The boosted gate reaches
 AIN + VDD, about 2.2 V at fast. An NMOS with its body at VSS would see that from gate to body, so
 every NMOS whose gate or drain touches the boosted gate (`xin`, `xfollow`, `xtrack`, `xcascode`)
-sits in one isolated p-well (kit isolbox, deep n-well at VDD) whose body is tied to the bottom
+sits in one isolated p-well (deep n-well at VDD) whose body is tied to the bottom
 plate. The body then follows AIN while the switch is on, which also removes the body effect from
 the on-resistance. The PMOS devices on the boosted nodes (`xcharge`, `xlift`) have their n-well on
 the top plate. `xcascode` keeps `xoff` below the rating while the gate is high.
@@ -59,10 +59,15 @@ over a run at fast (1.32 V, 95 C) with full-scale input steps, the long hold and
 | xtrack | 1.40 V |
 | xcascode | 1.48 V |
 | xin | 1.13 V |
-| xwell (isolbox) | 1.48 V |
+| isolated well (kit isolbox, in the run that made this table) | 1.48 V |
 | xboost | 1.33 V |
 | xon (kit gate) | 1.40 V |
 | tap switches and their gates | 1.35 V |
+
+The schematic now models the well's junction to its deep n-well as a capacitor of 84 fF
+(`cwell`, its zero-bias value for 14 by 8 um), because the kit's isolbox diode stopped the
+converter at slow with "timestep too small" in calibration (doc/failures.md). The table above
+was made with the isolbox and has not been repeated with the capacitor.
 
 The largest values come from a short undershoot of the bottom plate (about -0.16 V) when the top
 plate shares its charge with the gate at turn-on, before `xfollow` ties the bottom plate to AIN.

@@ -177,7 +177,7 @@ every row of the specification. Two commands do the whole job on a fresh machine
 
 | command | what it does | time on 8 cores |
 |---|---|---|
-| `make convert` | builds the controller for co-simulation, then runs the converter on transistors at the typical corner: start-up calibration, then a 200-cycle ramp; prints the cycle reached every 30 s, then its codes and power | about 25 min |
+| `make convert` | builds the controller for co-simulation, then runs the converter on transistors at the typical corner: start-up calibration, then a 200-cycle ramp; prints the cycle reached every 30 s, then its codes and power | 25 to 50 min (48 min of CPU in the CI run, with other runs beside it) |
 | `make test` | what CI runs: builds everything, runs the Python tests, the logic synthesis check and the co-simulation test, runs `signoff run` on each configuration in signoff/, and prints signoff/pending | about 94 min |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -187,10 +187,10 @@ Other targets:
 
 | command | what it does | time |
 |---|---|---|
-| `make calibrate` | the calibrate bench at typical without mismatch: untrimmed levels, calibration, calibrated levels | about 25 min |
+| `make calibrate` | the calibrate bench at typical without mismatch: untrimmed levels, calibration, calibrated levels | 25 to 45 min (about 43 min of CPU a sample in the CI run, with other runs beside it) |
 | `make startup`, `make stability`, `make noise` | one comparator bench at the typical corner | under 1 min each |
-| `make conversion-vs-calibration` | every level's threshold in conversion and in the calibration configuration at every corner, written to doc/conversion_vs_calibration.md | about 30 min |
-| `make blocks` | the block benches of clkgen, comparator, sampler and output register at slow, typical and fast | about 15 min |
+| `make conversion-vs-calibration` | every level's threshold in conversion and in the calibration configuration at every corner, written to doc/conversion_vs_calibration.md | not yet timed: its first run did not finish |
+| `make blocks` | the block benches of clkgen, comparator, sampler, output register, supply step and power split at slow, typical and fast | not timed as a whole; one to five minutes a bench and corner |
 | `make logic-bench` | the controller's self-checking bench in Icarus | seconds |
 | `make pytest` | the measurement code's tests | seconds |
 

@@ -18,32 +18,28 @@ deps:
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 
-# Run a long bench at the typical corner and report the cycle it has reached every 30 s
-# (bench, cycles simulated, run folder below the bench's own, extra signoff options)
+# Run a long bench and report the cycle that one of its runs has reached every 30 s
+# (bench, cycles simulated, run folder watched, signoff options)
 define watched
-	@echo "== $(1) at the typical corner, $(2) cycles"
-	@$(SIM) $(1) --corner typical $(4) & pid=$$!; \
+	@echo "== $(1) $(or $(4),at every corner), $(2) cycles"
+	@$(SIM) $(1) $(4) & pid=$$!; \
 	$(PYTHON) -m bhiroq.progress --log build/signoff/bhiroq.sim.$(1)/spec/$(1)/$(3)/run.log \
 	  --cycles $(2) --pid $$pid; \
 	wait $$pid
 endef
 
 convert: cosim deps
-	$(call watched,convert,323,typical)
+	$(call watched,convert,323,typical,--corner typical)
 
 calibrate: cosim deps
-	$(call watched,calibrate,251,typical,--samples 0)
+	$(call watched,calibrate,251,typical,--corner typical --samples 0)
 
 noise stability startup: cosim
 	$(SIM) $@ --corner typical
 
 # every level at every corner without mismatch, recorded in doc/
 conversion-vs-calibration: cosim deps
-	@echo "== conv_vs_cal at typical, slow and fast, 266 cycles each"
-	@$(SIM) conv_vs_cal & pid=$$!; \
-	$(PYTHON) -m bhiroq.progress --log build/signoff/bhiroq.sim.conv_vs_cal/spec/conv_vs_cal/slow/run.log \
-	  --cycles 266 --pid $$pid; \
-	wait $$pid
+	$(call watched,conv_vs_cal,266,slow,)
 	$(PYTHON) -m bhiroq.convcal_record
 
 # block benches for design work, at each corner, results in the block notes under doc/

@@ -47,16 +47,23 @@ bheld ain0 0 v = 0.2 + 0.8 / 65536 * ( v(acode0)*1 + v(acode1)*2 + v(acode2)*4 +
 + v(acode11)*2048 + v(acode12)*4096 + v(acode13)*8192 + v(acode14)*16384 + v(acode15)*32768)
 rin ain0 ain 100
 
-xdut ain refh refl clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 done vsupply vssm trim0
-+ trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14
-+ trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
-+ trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40
-+ trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53
-+ trim54 trim55 trim56 trim57 trim58 trim59 trim60 trim61 trim62 trim63 trim64 trim65 trim66
-+ trim67 trim68 trim69 trim70 trim71 trim72 trim73 trim74 trim75 trim76 trim77 trim78 trim79
-+ trim80 trim81 trim82 trim83 trim84 trim85 trim86 trim87 trim88 trim89 sel1 sel2 sel3 sel4
-+ sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal ctldone c1 c2 c3 c4 c5 c6 c7 c8
-+ c9 c10 c11 c12 c13 c14 c15 bhiroq
+xdut ain refh refl clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 done vsupply vssm
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14
++ trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28
++ trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42
++ trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56
++ trim57 trim58 trim59 trim60 trim61 trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 trim70
++ trim71 trim72 trim73 trim74 trim75 trim76 trim77 trim78 trim79 trim80 trim81 trim82 trim83 trim84
++ trim85 trim86 trim87 trim88 trim89 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 trimn6 trimn7 trimn8
++ trimn9 trimn10 trimn11 trimn12 trimn13 trimn14 trimn15 trimn16 trimn17 trimn18 trimn19 trimn20
++ trimn21 trimn22 trimn23 trimn24 trimn25 trimn26 trimn27 trimn28 trimn29 trimn30 trimn31 trimn32
++ trimn33 trimn34 trimn35 trimn36 trimn37 trimn38 trimn39 trimn40 trimn41 trimn42 trimn43 trimn44
++ trimn45 trimn46 trimn47 trimn48 trimn49 trimn50 trimn51 trimn52 trimn53 trimn54 trimn55 trimn56
++ trimn57 trimn58 trimn59 trimn60 trimn61 trimn62 trimn63 trimn64 trimn65 trimn66 trimn67 trimn68
++ trimn69 trimn70 trimn71 trimn72 trimn73 trimn74 trimn75 trimn76 trimn77 trimn78 trimn79 trimn80
++ trimn81 trimn82 trimn83 trimn84 trimn85 trimn86 trimn87 trimn88 trimn89 sel1 sel2 sel3 sel4 sel5
++ sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal ctldone c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
++ c11 c12 c13 c14 c15 bhiroq
 
 * output pins load
 cd0 d0 0 10f
@@ -120,39 +127,61 @@ abridge_in [clk strobe rst_n d0_h d1_h d2_h d3_h d4_h d5_h d6_h d7_h d8_h d9_h d
 + d13_h d14_h c1_h c2_h c3_h c4_h c5_h c6_h c7_h c8_h c9_h c10_h c11_h c12_h c13_h c14_h c15_h]
 + [dclk dstrobe drst dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 dd8 dd9 dd10 dd11 dd12 dd13 dd14 dc1 dc2 dc3
 + dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15] to_digital
-actl [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dd14 dd13 dd12 dd11
-+ dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 drst dclk dstrobe] [dctlrst dcode15 dcode14 dcode13 dcode12
-+ dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
-+ dctldone dcal dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4
-+ dsel3 dsel2 dsel1 dtrim89 dtrim88 dtrim87 dtrim86 dtrim85 dtrim84 dtrim83 dtrim82 dtrim81
-+ dtrim80 dtrim79 dtrim78 dtrim77 dtrim76 dtrim75 dtrim74 dtrim73 dtrim72 dtrim71 dtrim70
-+ dtrim69 dtrim68 dtrim67 dtrim66 dtrim65 dtrim64 dtrim63 dtrim62 dtrim61 dtrim60 dtrim59
-+ dtrim58 dtrim57 dtrim56 dtrim55 dtrim54 dtrim53 dtrim52 dtrim51 dtrim50 dtrim49 dtrim48
-+ dtrim47 dtrim46 dtrim45 dtrim44 dtrim43 dtrim42 dtrim41 dtrim40 dtrim39 dtrim38 dtrim37
-+ dtrim36 dtrim35 dtrim34 dtrim33 dtrim32 dtrim31 dtrim30 dtrim29 dtrim28 dtrim27 dtrim26
-+ dtrim25 dtrim24 dtrim23 dtrim22 dtrim21 dtrim20 dtrim19 dtrim18 dtrim17 dtrim16 dtrim15
-+ dtrim14 dtrim13 dtrim12 dtrim11 dtrim10 dtrim9 dtrim8 dtrim7 dtrim6 dtrim5 dtrim4 dtrim3
-+ dtrim2 dtrim1 dtrim0] bench
+actl [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dd14 dd13 dd12 dd11 dd10 dd9
++ dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 drst dclk dstrobe] [dctlrst dcode15 dcode14 dcode13 dcode12
++ dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dctldone
++ dcal dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2
++ dsel1 dtrimn89 dtrimn88 dtrimn87 dtrimn86 dtrimn85 dtrimn84 dtrimn83 dtrimn82 dtrimn81 dtrimn80
++ dtrimn79 dtrimn78 dtrimn77 dtrimn76 dtrimn75 dtrimn74 dtrimn73 dtrimn72 dtrimn71 dtrimn70 dtrimn69
++ dtrimn68 dtrimn67 dtrimn66 dtrimn65 dtrimn64 dtrimn63 dtrimn62 dtrimn61 dtrimn60 dtrimn59 dtrimn58
++ dtrimn57 dtrimn56 dtrimn55 dtrimn54 dtrimn53 dtrimn52 dtrimn51 dtrimn50 dtrimn49 dtrimn48 dtrimn47
++ dtrimn46 dtrimn45 dtrimn44 dtrimn43 dtrimn42 dtrimn41 dtrimn40 dtrimn39 dtrimn38 dtrimn37 dtrimn36
++ dtrimn35 dtrimn34 dtrimn33 dtrimn32 dtrimn31 dtrimn30 dtrimn29 dtrimn28 dtrimn27 dtrimn26 dtrimn25
++ dtrimn24 dtrimn23 dtrimn22 dtrimn21 dtrimn20 dtrimn19 dtrimn18 dtrimn17 dtrimn16 dtrimn15 dtrimn14
++ dtrimn13 dtrimn12 dtrimn11 dtrimn10 dtrimn9 dtrimn8 dtrimn7 dtrimn6 dtrimn5 dtrimn4 dtrimn3
++ dtrimn2 dtrimn1 dtrimn0 dtrim89 dtrim88 dtrim87 dtrim86 dtrim85 dtrim84 dtrim83 dtrim82 dtrim81
++ dtrim80 dtrim79 dtrim78 dtrim77 dtrim76 dtrim75 dtrim74 dtrim73 dtrim72 dtrim71 dtrim70 dtrim69
++ dtrim68 dtrim67 dtrim66 dtrim65 dtrim64 dtrim63 dtrim62 dtrim61 dtrim60 dtrim59 dtrim58 dtrim57
++ dtrim56 dtrim55 dtrim54 dtrim53 dtrim52 dtrim51 dtrim50 dtrim49 dtrim48 dtrim47 dtrim46 dtrim45
++ dtrim44 dtrim43 dtrim42 dtrim41 dtrim40 dtrim39 dtrim38 dtrim37 dtrim36 dtrim35 dtrim34 dtrim33
++ dtrim32 dtrim31 dtrim30 dtrim29 dtrim28 dtrim27 dtrim26 dtrim25 dtrim24 dtrim23 dtrim22 dtrim21
++ dtrim20 dtrim19 dtrim18 dtrim17 dtrim16 dtrim15 dtrim14 dtrim13 dtrim12 dtrim11 dtrim10 dtrim9
++ dtrim8 dtrim7 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] bench
 .model bench d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/calibrate_top.vvp"]
 abridge_reset [dctlrst] [ctlrst] to_analog
 abridge_out [dctldone dcal dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 dsel10 dsel11
-+ dsel12 dsel13 dsel14 dsel15 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 dtrim6 dtrim7 dtrim8
-+ dtrim9 dtrim10 dtrim11 dtrim12 dtrim13 dtrim14 dtrim15 dtrim16 dtrim17 dtrim18 dtrim19
-+ dtrim20 dtrim21 dtrim22 dtrim23 dtrim24 dtrim25 dtrim26 dtrim27 dtrim28 dtrim29 dtrim30
-+ dtrim31 dtrim32 dtrim33 dtrim34 dtrim35 dtrim36 dtrim37 dtrim38 dtrim39 dtrim40 dtrim41
-+ dtrim42 dtrim43 dtrim44 dtrim45 dtrim46 dtrim47 dtrim48 dtrim49 dtrim50 dtrim51 dtrim52
-+ dtrim53 dtrim54 dtrim55 dtrim56 dtrim57 dtrim58 dtrim59 dtrim60 dtrim61 dtrim62 dtrim63
-+ dtrim64 dtrim65 dtrim66 dtrim67 dtrim68 dtrim69 dtrim70 dtrim71 dtrim72 dtrim73 dtrim74
-+ dtrim75 dtrim76 dtrim77 dtrim78 dtrim79 dtrim80 dtrim81 dtrim82 dtrim83 dtrim84 dtrim85
-+ dtrim86 dtrim87 dtrim88 dtrim89] [ctldone cal sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
-+ sel10 sel11 sel12 sel13 sel14 sel15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8
-+ trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21
-+ trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34
-+ trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47
-+ trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59 trim60
-+ trim61 trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 trim70 trim71 trim72 trim73
-+ trim74 trim75 trim76 trim77 trim78 trim79 trim80 trim81 trim82 trim83 trim84 trim85 trim86
-+ trim87 trim88 trim89] to_analog
++ dsel12 dsel13 dsel14 dsel15 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 dtrim6 dtrim7 dtrim8 dtrim9
++ dtrim10 dtrim11 dtrim12 dtrim13 dtrim14 dtrim15 dtrim16 dtrim17 dtrim18 dtrim19 dtrim20 dtrim21
++ dtrim22 dtrim23 dtrim24 dtrim25 dtrim26 dtrim27 dtrim28 dtrim29 dtrim30 dtrim31 dtrim32 dtrim33
++ dtrim34 dtrim35 dtrim36 dtrim37 dtrim38 dtrim39 dtrim40 dtrim41 dtrim42 dtrim43 dtrim44 dtrim45
++ dtrim46 dtrim47 dtrim48 dtrim49 dtrim50 dtrim51 dtrim52 dtrim53 dtrim54 dtrim55 dtrim56 dtrim57
++ dtrim58 dtrim59 dtrim60 dtrim61 dtrim62 dtrim63 dtrim64 dtrim65 dtrim66 dtrim67 dtrim68 dtrim69
++ dtrim70 dtrim71 dtrim72 dtrim73 dtrim74 dtrim75 dtrim76 dtrim77 dtrim78 dtrim79 dtrim80 dtrim81
++ dtrim82 dtrim83 dtrim84 dtrim85 dtrim86 dtrim87 dtrim88 dtrim89] [ctldone cal sel1 sel2 sel3 sel4
++ sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 trim0 trim1 trim2 trim3 trim4 trim5
++ trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19
++ trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33
++ trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47
++ trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59 trim60 trim61
++ trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 trim70 trim71 trim72 trim73 trim74 trim75
++ trim76 trim77 trim78 trim79 trim80 trim81 trim82 trim83 trim84 trim85 trim86 trim87 trim88 trim89]
++ to_analog
+abridge_outn [dtrimn0 dtrimn1 dtrimn2 dtrimn3 dtrimn4 dtrimn5 dtrimn6 dtrimn7 dtrimn8 dtrimn9
++ dtrimn10 dtrimn11 dtrimn12 dtrimn13 dtrimn14 dtrimn15 dtrimn16 dtrimn17 dtrimn18 dtrimn19 dtrimn20
++ dtrimn21 dtrimn22 dtrimn23 dtrimn24 dtrimn25 dtrimn26 dtrimn27 dtrimn28 dtrimn29 dtrimn30 dtrimn31
++ dtrimn32 dtrimn33 dtrimn34 dtrimn35 dtrimn36 dtrimn37 dtrimn38 dtrimn39 dtrimn40 dtrimn41 dtrimn42
++ dtrimn43 dtrimn44 dtrimn45 dtrimn46 dtrimn47 dtrimn48 dtrimn49 dtrimn50 dtrimn51 dtrimn52 dtrimn53
++ dtrimn54 dtrimn55 dtrimn56 dtrimn57 dtrimn58 dtrimn59 dtrimn60 dtrimn61 dtrimn62 dtrimn63 dtrimn64
++ dtrimn65 dtrimn66 dtrimn67 dtrimn68 dtrimn69 dtrimn70 dtrimn71 dtrimn72 dtrimn73 dtrimn74 dtrimn75
++ dtrimn76 dtrimn77 dtrimn78 dtrimn79 dtrimn80 dtrimn81 dtrimn82 dtrimn83 dtrimn84 dtrimn85 dtrimn86
++ dtrimn87 dtrimn88 dtrimn89] [trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 trimn6 trimn7 trimn8 trimn9
++ trimn10 trimn11 trimn12 trimn13 trimn14 trimn15 trimn16 trimn17 trimn18 trimn19 trimn20 trimn21
++ trimn22 trimn23 trimn24 trimn25 trimn26 trimn27 trimn28 trimn29 trimn30 trimn31 trimn32 trimn33
++ trimn34 trimn35 trimn36 trimn37 trimn38 trimn39 trimn40 trimn41 trimn42 trimn43 trimn44 trimn45
++ trimn46 trimn47 trimn48 trimn49 trimn50 trimn51 trimn52 trimn53 trimn54 trimn55 trimn56 trimn57
++ trimn58 trimn59 trimn60 trimn61 trimn62 trimn63 trimn64 trimn65 trimn66 trimn67 trimn68 trimn69
++ trimn70 trimn71 trimn72 trimn73 trimn74 trimn75 trimn76 trimn77 trimn78 trimn79 trimn80 trimn81
++ trimn82 trimn83 trimn84 trimn85 trimn86 trimn87 trimn88 trimn89] to_analog
 abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10
 + dcode11 dcode12 dcode13 dcode14 dcode15] [acode0 acode1 acode2 acode3 acode4 acode5 acode6
 + acode7 acode8 acode9 acode10 acode11 acode12 acode13 acode14 acode15] to_source

@@ -7,8 +7,16 @@
 + TRIM42 TRIM43 TRIM44 TRIM45 TRIM46 TRIM47 TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55
 + TRIM56 TRIM57 TRIM58 TRIM59 TRIM60 TRIM61 TRIM62 TRIM63 TRIM64 TRIM65 TRIM66 TRIM67 TRIM68 TRIM69
 + TRIM70 TRIM71 TRIM72 TRIM73 TRIM74 TRIM75 TRIM76 TRIM77 TRIM78 TRIM79 TRIM80 TRIM81 TRIM82 TRIM83
-+ TRIM84 TRIM85 TRIM86 TRIM87 TRIM88 TRIM89 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11
-+ SEL12 SEL13 SEL14 SEL15 CAL CTLDONE C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
++ TRIM84 TRIM85 TRIM86 TRIM87 TRIM88 TRIM89 TRIMN0 TRIMN1 TRIMN2 TRIMN3 TRIMN4 TRIMN5 TRIMN6 TRIMN7
++ TRIMN8 TRIMN9 TRIMN10 TRIMN11 TRIMN12 TRIMN13 TRIMN14 TRIMN15 TRIMN16 TRIMN17 TRIMN18 TRIMN19
++ TRIMN20 TRIMN21 TRIMN22 TRIMN23 TRIMN24 TRIMN25 TRIMN26 TRIMN27 TRIMN28 TRIMN29 TRIMN30 TRIMN31
++ TRIMN32 TRIMN33 TRIMN34 TRIMN35 TRIMN36 TRIMN37 TRIMN38 TRIMN39 TRIMN40 TRIMN41 TRIMN42 TRIMN43
++ TRIMN44 TRIMN45 TRIMN46 TRIMN47 TRIMN48 TRIMN49 TRIMN50 TRIMN51 TRIMN52 TRIMN53 TRIMN54 TRIMN55
++ TRIMN56 TRIMN57 TRIMN58 TRIMN59 TRIMN60 TRIMN61 TRIMN62 TRIMN63 TRIMN64 TRIMN65 TRIMN66 TRIMN67
++ TRIMN68 TRIMN69 TRIMN70 TRIMN71 TRIMN72 TRIMN73 TRIMN74 TRIMN75 TRIMN76 TRIMN77 TRIMN78 TRIMN79
++ TRIMN80 TRIMN81 TRIMN82 TRIMN83 TRIMN84 TRIMN85 TRIMN86 TRIMN87 TRIMN88 TRIMN89 SEL1 SEL2 SEL3
++ SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 CAL CTLDONE C1 C2 C3 C4 C5 C6 C7
++ C8 C9 C10 C11 C12 C13 C14 C15
 * The mux takes its taps on pins of their own (M1 to M15), which the macro ties to the
 * ladder taps, so that a bench can offset the calibration input alone.
 
@@ -42,9 +50,16 @@ xbank VDD VSS vs REFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 REFH TR
 + TRIM46 TRIM47 TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 TRIM56 TRIM57 TRIM58 TRIM59
 + TRIM60 TRIM61 TRIM62 TRIM63 TRIM64 TRIM65 TRIM66 TRIM67 TRIM68 TRIM69 TRIM70 TRIM71 TRIM72 TRIM73
 + TRIM74 TRIM75 TRIM76 TRIM77 TRIM78 TRIM79 TRIM80 TRIM81 TRIM82 TRIM83 TRIM84 TRIM85 TRIM86 TRIM87
-+ TRIM88 TRIM89 selbuf1 selbuf2 selbuf3 selbuf4 selbuf5 selbuf6 selbuf7 selbuf8 selbuf9 selbuf10
-+ selbuf11 selbuf12 selbuf13 selbuf14 selbuf15 calbuf ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c1
-+ c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 bank
++ TRIM88 TRIM89 TRIMN0 TRIMN1 TRIMN2 TRIMN3 TRIMN4 TRIMN5 TRIMN6 TRIMN7 TRIMN8 TRIMN9 TRIMN10
++ TRIMN11 TRIMN12 TRIMN13 TRIMN14 TRIMN15 TRIMN16 TRIMN17 TRIMN18 TRIMN19 TRIMN20 TRIMN21 TRIMN22
++ TRIMN23 TRIMN24 TRIMN25 TRIMN26 TRIMN27 TRIMN28 TRIMN29 TRIMN30 TRIMN31 TRIMN32 TRIMN33 TRIMN34
++ TRIMN35 TRIMN36 TRIMN37 TRIMN38 TRIMN39 TRIMN40 TRIMN41 TRIMN42 TRIMN43 TRIMN44 TRIMN45 TRIMN46
++ TRIMN47 TRIMN48 TRIMN49 TRIMN50 TRIMN51 TRIMN52 TRIMN53 TRIMN54 TRIMN55 TRIMN56 TRIMN57 TRIMN58
++ TRIMN59 TRIMN60 TRIMN61 TRIMN62 TRIMN63 TRIMN64 TRIMN65 TRIMN66 TRIMN67 TRIMN68 TRIMN69 TRIMN70
++ TRIMN71 TRIMN72 TRIMN73 TRIMN74 TRIMN75 TRIMN76 TRIMN77 TRIMN78 TRIMN79 TRIMN80 TRIMN81 TRIMN82
++ TRIMN83 TRIMN84 TRIMN85 TRIMN86 TRIMN87 TRIMN88 TRIMN89 selbuf1 selbuf2 selbuf3 selbuf4 selbuf5
++ selbuf6 selbuf7 selbuf8 selbuf9 selbuf10 selbuf11 selbuf12 selbuf13 selbuf14 selbuf15 calbuf ph1
++ ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 bank
 xoutreg c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
 + D10 D11 D12 D13 D14 VDD VSS outreg
 .ends core

@@ -5,6 +5,7 @@ module cal_ctrl (
     input  logic        rst_n,
     input  logic [15:1] c,
     output logic [89:0] trim,
+    output logic [89:0] trim_n,
     output logic [15:1] sel,
     output logic        cal,
     output logic        done
@@ -91,5 +92,9 @@ module cal_ctrl (
     for (genvar k = 1; k <= 15; k++) begin : g_trim
         assign trim[6*k-1 -: 6] = {code[k][0], code[k][5:1]};
     end
+
+    // Both polarities of every trim bit, so each slice's select switches take their gates
+    // from the register and the bank holds no static inverters
+    assign trim_n = ~trim;
 
 endmodule

@@ -36,11 +36,17 @@ vtup tup0 0 0.6375
 * window, and the other slices are compared with the same first cycle.
 * high
 vhighb0 highb0 0 0
+vhighbn0 highbn0 0 {vdd}
 vhighb1 highb1 0 0
+vhighbn1 highbn1 0 {vdd}
 vhighb2 highb2 0 0
+vhighbn2 highbn2 0 {vdd}
 vhighb3 highb3 0 0
+vhighbn3 highbn3 0 {vdd}
 vhighb4 highb4 0 {vdd}
+vhighbn4 highbn4 0 0
 vhighb5 highb5 0 0
+vhighbn5 highbn5 0 {vdd}
 vhightest hightest 0 0.6
 vhighprime highin hightest pwl(0 50m 2.9n 50m 3n 0)
 rhighin highin highvs 100
@@ -48,16 +54,22 @@ chighvs highvs 0 0.6p
 rhightk tk0 hightk 300
 rhightdn tdn0 hightdn 300
 rhightup tup0 hightup 300
-xhigh highvs hightk hightdn hightup highb0 highb1 highb2 highb3 highb4 highb5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat chigh vsupply 0 slice
+xhigh highvs hightk hightdn hightup highb0 highb1 highb2 highb3 highb4 highb5 highbn0 highbn1 highbn2 highbn3 highbn4 highbn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat chigh vsupply 0 slice
 cchigh chigh 0 3f
 
 * low
 vlowb0 lowb0 0 0
+vlowbn0 lowbn0 0 {vdd}
 vlowb1 lowb1 0 0
+vlowbn1 lowbn1 0 {vdd}
 vlowb2 lowb2 0 0
+vlowbn2 lowbn2 0 {vdd}
 vlowb3 lowb3 0 0
+vlowbn3 lowbn3 0 {vdd}
 vlowb4 lowb4 0 {vdd}
+vlowbn4 lowbn4 0 0
 vlowb5 lowb5 0 0
+vlowbn5 lowbn5 0 {vdd}
 vlowtest lowtest 0 0.6
 vlowprime lowin lowtest pwl(0 -50m 2.9n -50m 3n 0)
 rlowin lowin lowvs 100
@@ -65,17 +77,23 @@ clowvs lowvs 0 0.6p
 rlowtk tk0 lowtk 300
 rlowtdn tdn0 lowtdn 300
 rlowtup tup0 lowtup 300
-xlow lowvs lowtk lowtdn lowtup lowb0 lowb1 lowb2 lowb3 lowb4 lowb5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat clow vsupply 0 slice
+xlow lowvs lowtk lowtdn lowtup lowb0 lowb1 lowb2 lowb3 lowb4 lowb5 lowbn0 lowbn1 lowbn2 lowbn3 lowbn4 lowbn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat clow vsupply 0 slice
 cclow clow 0 3f
 
 * the tap kicked at the start of PH2 in the test cycle, as the ladder does
 * kick
 vkickb0 kickb0 0 0
+vkickbn0 kickbn0 0 {vdd}
 vkickb1 kickb1 0 0
+vkickbn1 kickbn1 0 {vdd}
 vkickb2 kickb2 0 0
+vkickbn2 kickbn2 0 {vdd}
 vkickb3 kickb3 0 0
+vkickbn3 kickbn3 0 {vdd}
 vkickb4 kickb4 0 {vdd}
+vkickbn4 kickbn4 0 0
 vkickb5 kickb5 0 0
+vkickbn5 kickbn5 0 {vdd}
 vkicktest kicktest 0 0.6
 vkickprime kickin kicktest pwl(0 50m 2.9n 50m 3n 0)
 rkickin kickin kickvs 100
@@ -84,17 +102,23 @@ vkickkick kicktk0 tk0 exp(0 17m 6.5n 10p 6.52n 0.45n)
 rkicktk kicktk0 kicktk 300
 rkicktdn tdn0 kicktdn 300
 rkicktup tup0 kicktup 300
-xkick kickvs kicktk kicktdn kicktup kickb0 kickb1 kickb2 kickb3 kickb4 kickb5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat ckick vsupply 0 slice
+xkick kickvs kicktk kicktdn kicktup kickb0 kickb1 kickb2 kickb3 kickb4 kickb5 kickbn0 kickbn1 kickbn2 kickbn3 kickbn4 kickbn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat ckick vsupply 0 slice
 cckick ckick 0 3f
 
 * trim codes 00000 and 11111, h clear
 * zero
 vzerob0 zerob0 0 0
+vzerobn0 zerobn0 0 {vdd}
 vzerob1 zerob1 0 0
+vzerobn1 zerobn1 0 {vdd}
 vzerob2 zerob2 0 0
+vzerobn2 zerobn2 0 {vdd}
 vzerob3 zerob3 0 0
+vzerobn3 zerobn3 0 {vdd}
 vzerob4 zerob4 0 0
+vzerobn4 zerobn4 0 {vdd}
 vzerob5 zerob5 0 0
+vzerobn5 zerobn5 0 {vdd}
 vzerotest zerotest 0 0.6
 vzeroprime zeroin zerotest pwl(0 50m 2.9n 50m 3n 0)
 rzeroin zeroin zerovs 100
@@ -102,16 +126,22 @@ czerovs zerovs 0 0.6p
 rzerotk tk0 zerotk 300
 rzerotdn tdn0 zerotdn 300
 rzerotup tup0 zerotup 300
-xzero zerovs zerotk zerotdn zerotup zerob0 zerob1 zerob2 zerob3 zerob4 zerob5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat czero vsupply 0 slice
+xzero zerovs zerotk zerotdn zerotup zerob0 zerob1 zerob2 zerob3 zerob4 zerob5 zerobn0 zerobn1 zerobn2 zerobn3 zerobn4 zerobn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat czero vsupply 0 slice
 cczero czero 0 3f
 
 * full
 vfullb0 fullb0 0 {vdd}
+vfullbn0 fullbn0 0 0
 vfullb1 fullb1 0 {vdd}
+vfullbn1 fullbn1 0 0
 vfullb2 fullb2 0 {vdd}
+vfullbn2 fullbn2 0 0
 vfullb3 fullb3 0 {vdd}
+vfullbn3 fullbn3 0 0
 vfullb4 fullb4 0 {vdd}
+vfullbn4 fullbn4 0 0
 vfullb5 fullb5 0 0
+vfullbn5 fullbn5 0 {vdd}
 vfulltest fulltest 0 0.6
 vfullprime fullin fulltest pwl(0 50m 2.9n 50m 3n 0)
 rfullin fullin fullvs 100
@@ -119,7 +149,7 @@ cfullvs fullvs 0 0.6p
 rfulltk tk0 fulltk 300
 rfulltdn tdn0 fulltdn 300
 rfulltup tup0 fulltup 300
-xfull fullvs fulltk fulltdn fulltup fullb0 fullb1 fullb2 fullb3 fullb4 fullb5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat cfull vsupply 0 slice
+xfull fullvs fulltk fulltdn fulltup fullb0 fullb1 fullb2 fullb3 fullb4 fullb5 fullbn0 fullbn1 fullbn2 fullbn3 fullbn4 fullbn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat cfull vsupply 0 slice
 ccfull cfull 0 3f
 
 .save v(chigh) v(clow) v(ckick) v(czero) v(cfull) v(kicktk0) v(vsupply)

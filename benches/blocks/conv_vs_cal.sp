@@ -30,7 +30,7 @@ vhalf half 0 {0.5*vdd}
 vrst rst0 0 pwl(0 0 {trelease} 0 {trelease+100p} {vdd})
 rrst rst0 rst_n 1k
 
-* trim code 10000, h clear, through 1 kohm into the slices' trim gating
+* trim code 10000, h clear, in both polarities, through 1 kohm into the slices' trim gating
 vone one0 0 {vdd}
 rone one0 one 1k
 vzero zero0 0 0
@@ -72,8 +72,12 @@ xdut vsupply vssm ain refh refl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t
 + zero zero one zero zero zero zero zero one zero zero zero zero zero one zero zero zero zero zero
 + one zero zero zero zero zero one zero zero zero zero zero one zero zero zero zero zero one zero
 + zero zero zero zero one zero zero zero zero zero one zero zero zero zero zero one zero zero zero
-+ zero zero one zero zero zero zero zero one zero sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
-+ sel11 sel12 sel13 sel14 sel15 cal zero c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 core
++ zero zero one zero zero zero zero zero one zero one one one one zero one one one one one zero one
++ one one one one zero one one one one one zero one one one one one zero one one one one one zero
++ one one one one one zero one one one one one zero one one one one one zero one one one one one
++ zero one one one one one zero one one one one one zero one one one one one zero one one one one
++ one zero one one one one one zero one sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 cal zero c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 core
 
 * output pins load
 cd0 d0 0 10f

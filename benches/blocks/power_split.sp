@@ -3,7 +3,7 @@ Bhiroq supply power of each block while converting
 .include "../../cells/bank.sp"
 
 * The converter core's blocks at the top level, each on its own supply branch, so that the
-* current of each block is that of its 0 V source. Conversion only: trim code 10000, CAL and
+* current of each block is that of its 0 V source. Conversion only: trim code 10000 (both polarities), CAL and
 * SEL low, a ramp over the input range across 24 cycles, power over cycles 4 to 24.
 .param tclk=4n
 .param trelease=9n
@@ -67,9 +67,13 @@ xbank vdd_bank vssm vs refl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 r
 + zero zero zero zero zero one zero zero zero zero zero one zero zero zero zero zero one zero zero
 + zero zero zero one zero zero zero zero zero one zero zero zero zero zero one zero zero zero zero
 + zero one zero zero zero zero zero one zero zero zero zero zero one zero zero zero zero zero one
-+ zero zero zero zero zero one zero selbuf1 selbuf2 selbuf3 selbuf4 selbuf5 selbuf6 selbuf7 selbuf8
-+ selbuf9 selbuf10 selbuf11 selbuf12 selbuf13 selbuf14 selbuf15 calbuf ph1 ph1b ph1e ph1eb ph2 ph2b
-+ ph2l ph2lb lat c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 bank
++ zero zero zero zero zero one zero one one one one zero one one one one one zero one one one one
++ one zero one one one one one zero one one one one one zero one one one one one zero one one one
++ one one zero one one one one one zero one one one one one zero one one one one one zero one one
++ one one one zero one one one one one zero one one one one one zero one one one one one zero one
++ one one one one zero one selbuf1 selbuf2 selbuf3 selbuf4 selbuf5 selbuf6 selbuf7 selbuf8 selbuf9
++ selbuf10 selbuf11 selbuf12 selbuf13 selbuf14 selbuf15 calbuf ph1 ph1b ph1e ph1eb ph2 ph2b ph2l
++ ph2lb lat c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 bank
 xoutreg c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + d10 d11 d12 d13 d14 vdd_outreg vssm outreg
 

@@ -52,15 +52,21 @@ r8 ph2lb0 ph2lb 20
 r9 lat0 lat 20
 
 vb4 b4 vssm {code4*vdd}
+vbn4 bn4 vssm {(1-code4)*vdd}
 vb3 b3 vssm {code3*vdd}
+vbn3 bn3 vssm {(1-code3)*vdd}
 vb2 b2 vssm {code2*vdd}
+vbn2 bn2 vssm {(1-code2)*vdd}
 vb1 b1 vssm {code1*vdd}
+vbn1 bn1 vssm {(1-code1)*vdd}
 vb0 b0 vssm {code0*vdd}
+vbn0 bn0 vssm {(1-code0)*vdd}
 vb5 b5 vssm {half*vdd}
+vbn5 bn5 vssm {(1-half)*vdd}
 vcal cal vssm 0
 vsel sel vssm 0
 
-xs vs tk tdn tup b0 b1 b2 b3 b4 b5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c vsupply vssm slice
+xs vs tk tdn tup b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c vsupply vssm slice
 cc c vssm 3f
 
 .save v(c) v(vsupply) v(vssm)

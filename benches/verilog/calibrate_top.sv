@@ -5,7 +5,10 @@
 module calibrate_top (
     input  logic [31:0]   din,
     input  logic          strobe,
-    output logic [123:96] dout3,
+    output logic [213:192] dout6,
+    output logic [191:160] dout5,
+    output logic [159:128] dout4,
+    output logic [127:96] dout3,
     output logic [95:64]  dout2,
     output logic [63:32]  dout1,
     output logic [31:0]   dout0
@@ -23,6 +26,7 @@ module calibrate_top (
     logic [14:0] d;
     logic [15:1] c;
     logic [89:0] trim;
+    logic [89:0] trim_n;
     logic [15:1] sel;
     logic        cal;
     logic        done;
@@ -31,9 +35,9 @@ module calibrate_top (
     // Held input code, starting on tap 1 as the first mid
     logic [15:0] code = 16'(8192 + 3072);
 
-    // Icarus d_cosim carries at most 32 bits a port, so dout leaves in four
-    // ports. Their nodes, most significant first, are those of one 124-bit vector.
-    assign {dout3, dout2, dout1, dout0} = {rst_n, code, done, cal, sel, trim};
+    // Icarus d_cosim carries at most 32 bits a port, so dout leaves in seven
+    // ports. Their nodes, most significant first, are those of one 214-bit vector.
+    assign {dout6, dout5, dout4, dout3, dout2, dout1, dout0} = {rst_n, code, done, cal, sel, trim_n, trim};
 
     assign clk = din[0];
     assign d   = din[16:2];
@@ -55,6 +59,7 @@ module calibrate_top (
         .rst_n (rst_n),
         .c     (c),
         .trim  (trim),
+        .trim_n(trim_n),
         .sel   (sel),
         .cal   (cal),
         .done  (done)

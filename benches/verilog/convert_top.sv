@@ -4,7 +4,10 @@
 
 module convert_top (
     input  logic [31:0]   din,
-    output logic [106:96] dout3,
+    output logic [196:192] dout6,
+    output logic [191:160] dout5,
+    output logic [159:128] dout4,
+    output logic [127:96] dout3,
     output logic [95:64]  dout2,
     output logic [63:32]  dout1,
     output logic [31:0]   dout0
@@ -15,15 +18,16 @@ module convert_top (
     logic [14:0] d;
     logic [15:1] c;
     logic [89:0] trim;
+    logic [89:0] trim_n;
     logic [15:1] sel;
     logic        cal;
     logic        done;
     logic        done_seen = 1'b0;
     int          cycle = 0;
 
-    // Icarus d_cosim carries at most 32 bits a port, so dout leaves in four
-    // ports. Their nodes, most significant first, are those of one 107-bit vector.
-    assign {dout3, dout2, dout1, dout0} = {done, cal, sel, trim};
+    // Icarus d_cosim carries at most 32 bits a port, so dout leaves in seven
+    // ports. Their nodes, most significant first, are those of one 197-bit vector.
+    assign {dout6, dout5, dout4, dout3, dout2, dout1, dout0} = {done, cal, sel, trim_n, trim};
 
     assign clk = din[0];
     assign d   = din[16:2];
@@ -40,6 +44,7 @@ module convert_top (
         .rst_n (rst_n),
         .c     (c),
         .trim  (trim),
+        .trim_n(trim_n),
         .sel   (sel),
         .cal   (cal),
         .done  (done)

@@ -12,14 +12,17 @@ module tb_tops;
     logic         rst_n = 1'b0;
     logic [14:0]  d = '0;
     logic [15:1]  c = '0;
-    logic [106:0] convert_out;
-    logic [123:0] calibrate_out;
+    logic [196:0] convert_out;
+    logic [213:0] calibrate_out;
     int           seed = 3;
     int           unknown_samples = 0;
 
     convert_top convert (
         .din   ({c, d, rst_n, clk}),
-        .dout3 (convert_out[106:96]),
+        .dout6 (convert_out[196:192]),
+        .dout5 (convert_out[191:160]),
+        .dout4 (convert_out[159:128]),
+        .dout3 (convert_out[127:96]),
         .dout2 (convert_out[95:64]),
         .dout1 (convert_out[63:32]),
         .dout0 (convert_out[31:0])
@@ -28,7 +31,10 @@ module tb_tops;
     calibrate_top calibrate (
         .din   ({c, d, rst_n, clk}),
         .strobe (strobe),
-        .dout3 (calibrate_out[123:96]),
+        .dout6 (calibrate_out[213:192]),
+        .dout5 (calibrate_out[191:160]),
+        .dout4 (calibrate_out[159:128]),
+        .dout3 (calibrate_out[127:96]),
         .dout2 (calibrate_out[95:64]),
         .dout1 (calibrate_out[63:32]),
         .dout0 (calibrate_out[31:0])

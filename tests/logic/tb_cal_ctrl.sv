@@ -23,6 +23,7 @@ module tb_cal_ctrl;
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic [89:0] trim;
+    logic [89:0] trim_n;
     logic [15:1] sel;
     logic        cal;
     logic        done;
@@ -41,6 +42,7 @@ module tb_cal_ctrl;
         .rst_n (rst_n),
         .c     (latched),
         .trim  (trim),
+        .trim_n(trim_n),
         .sel   (sel),
         .cal   (cal),
         .done  (done)
@@ -113,6 +115,12 @@ module tb_cal_ctrl;
     always @(negedge clk)
         if (counting)
             #1 unknown_seen = unknown_seen | outputs_unknown();
+
+    // The complement outputs follow trim after every edge
+    int complement_errors = 0;
+    always @(clk)
+        #1 if (counting && trim_n !== ~trim)
+            complement_errors++;
 
     // Checks
 
@@ -337,6 +345,8 @@ module tb_cal_ctrl;
         run_case("reset right after sel", START_EDGE);
 
         $display("cases finished, %0d cycles in all", total_cycles);
+        if (complement_errors > 0)
+            fail($sformatf("trim_n is not the complement of trim at %0d edges", complement_errors));
         $display("total failures %0d", failures);
         $display("cycles with unknown outputs %0d", unknown_cycles + unknown_seen);
         $display("bench complete");

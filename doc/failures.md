@@ -69,6 +69,16 @@ and the bank (150 nodes) took its supply port `VDD` last. The slice bench, with 
 did not show it. Fix: the benches name their supply node `vsupply`, and the bank takes VDD and
 VSS as its first two ports.
 
+## ngspice stopped on a long bridge line
+
+When the trim register gained its complement outputs, the calibrate deck's output bridge carried
+197 node pairs on one instance line, and ngspice stopped with a segmentation fault before the
+transient started, but only when the deck was named by its absolute path, as signoff names it;
+the same deck run from its folder by a relative name ran. The cause inside ngspice was not
+traced. Fix: the complement bits leave through a bridge instance of their own (abridge_outn),
+so no bridge line carries more than 107 pairs; the controller's d_cosim instance carries 247
+nodes and runs.
+
 ## Controller outputs shorted to their buffers
 
 The macro named its buffered copies of CAL and SEL1 to SEL15 `cal` and `sel1` to `sel15`.
@@ -273,3 +283,15 @@ needed about +39 mV: the threshold in conversion sits some 13 mV below the one t
 calibration sees. This is review case F1, which the decision window (the tap kick at the start
 of PH2 still counts, 4.0 mV at slow for a 17 mV kick) and the larger untrimmed spread leave
 open. Attempt 2 of 3 on thr_err (attempt 1, the quarter-resistance ladder, is above).
+
+## Supply power over its limit after the redesign for the slow corner (open)
+
+The first converter met the power row at 2.41 mW; the redesign for the slow corner raised it to
+4.31 mW at typical (CI run of 2026-12-23; limit 4.0 mW). power_split at typical puts 2.32 mW
+in the bank, mostly the 15 FG inverters that conduct at their trip point, and 1.83 mW in clkgen,
+whose phases drive the wider switches that the slow corner needed. Attempt 1 (2026-12-23,
+power_split at typical and startup at slow, schematic, not committed): the trim DAC's PH1
+switches to TK at half width took clkgen from 1.83 to 1.62 mW and the total to 4.13 mW, but
+startup at slow, -20 C rose from 0.76 to 1.39 mV against its 1.0 mV limit, so the widths stay.
+The row stays in signoff/pending.
+

@@ -62,7 +62,8 @@ xdut ain refh refl clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 + trimn57 trimn58 trimn59 trimn60 trimn61 trimn62 trimn63 trimn64 trimn65 trimn66 trimn67 trimn68
 + trimn69 trimn70 trimn71 trimn72 trimn73 trimn74 trimn75 trimn76 trimn77 trimn78 trimn79 trimn80
 + trimn81 trimn82 trimn83 trimn84 trimn85 trimn86 trimn87 trimn88 trimn89 sel1 sel2 sel3 sel4 sel5
-+ sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal ctldone c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
++ sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vsen1 vsen2 vsen3 vsen4 vsen5 vsen6 vsen7
++ vsen8 vsen9 vsen10 vsen11 vsen12 vsen13 vsen14 vsen15 cal ctldone c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
 + c11 c12 c13 c14 c15 bhiroq
 
 * output pins load
@@ -131,22 +132,23 @@ actl [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dd14 dd1
 + dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 drst dclk dstrobe] [dctlrst dcode15 dcode14 dcode13 dcode12
 + dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dctldone
 + dcal dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2
-+ dsel1 dtrimn89 dtrimn88 dtrimn87 dtrimn86 dtrimn85 dtrimn84 dtrimn83 dtrimn82 dtrimn81 dtrimn80
-+ dtrimn79 dtrimn78 dtrimn77 dtrimn76 dtrimn75 dtrimn74 dtrimn73 dtrimn72 dtrimn71 dtrimn70 dtrimn69
-+ dtrimn68 dtrimn67 dtrimn66 dtrimn65 dtrimn64 dtrimn63 dtrimn62 dtrimn61 dtrimn60 dtrimn59 dtrimn58
-+ dtrimn57 dtrimn56 dtrimn55 dtrimn54 dtrimn53 dtrimn52 dtrimn51 dtrimn50 dtrimn49 dtrimn48 dtrimn47
-+ dtrimn46 dtrimn45 dtrimn44 dtrimn43 dtrimn42 dtrimn41 dtrimn40 dtrimn39 dtrimn38 dtrimn37 dtrimn36
-+ dtrimn35 dtrimn34 dtrimn33 dtrimn32 dtrimn31 dtrimn30 dtrimn29 dtrimn28 dtrimn27 dtrimn26 dtrimn25
-+ dtrimn24 dtrimn23 dtrimn22 dtrimn21 dtrimn20 dtrimn19 dtrimn18 dtrimn17 dtrimn16 dtrimn15 dtrimn14
-+ dtrimn13 dtrimn12 dtrimn11 dtrimn10 dtrimn9 dtrimn8 dtrimn7 dtrimn6 dtrimn5 dtrimn4 dtrimn3
-+ dtrimn2 dtrimn1 dtrimn0 dtrim89 dtrim88 dtrim87 dtrim86 dtrim85 dtrim84 dtrim83 dtrim82 dtrim81
-+ dtrim80 dtrim79 dtrim78 dtrim77 dtrim76 dtrim75 dtrim74 dtrim73 dtrim72 dtrim71 dtrim70 dtrim69
-+ dtrim68 dtrim67 dtrim66 dtrim65 dtrim64 dtrim63 dtrim62 dtrim61 dtrim60 dtrim59 dtrim58 dtrim57
-+ dtrim56 dtrim55 dtrim54 dtrim53 dtrim52 dtrim51 dtrim50 dtrim49 dtrim48 dtrim47 dtrim46 dtrim45
-+ dtrim44 dtrim43 dtrim42 dtrim41 dtrim40 dtrim39 dtrim38 dtrim37 dtrim36 dtrim35 dtrim34 dtrim33
-+ dtrim32 dtrim31 dtrim30 dtrim29 dtrim28 dtrim27 dtrim26 dtrim25 dtrim24 dtrim23 dtrim22 dtrim21
-+ dtrim20 dtrim19 dtrim18 dtrim17 dtrim16 dtrim15 dtrim14 dtrim13 dtrim12 dtrim11 dtrim10 dtrim9
-+ dtrim8 dtrim7 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] bench
++ dsel1 dvsen15 dvsen14 dvsen13 dvsen12 dvsen11 dvsen10 dvsen9 dvsen8 dvsen7 dvsen6 dvsen5 dvsen4
++ dvsen3 dvsen2 dvsen1 dtrimn89 dtrimn88 dtrimn87 dtrimn86 dtrimn85 dtrimn84 dtrimn83 dtrimn82
++ dtrimn81 dtrimn80 dtrimn79 dtrimn78 dtrimn77 dtrimn76 dtrimn75 dtrimn74 dtrimn73 dtrimn72 dtrimn71
++ dtrimn70 dtrimn69 dtrimn68 dtrimn67 dtrimn66 dtrimn65 dtrimn64 dtrimn63 dtrimn62 dtrimn61 dtrimn60
++ dtrimn59 dtrimn58 dtrimn57 dtrimn56 dtrimn55 dtrimn54 dtrimn53 dtrimn52 dtrimn51 dtrimn50 dtrimn49
++ dtrimn48 dtrimn47 dtrimn46 dtrimn45 dtrimn44 dtrimn43 dtrimn42 dtrimn41 dtrimn40 dtrimn39 dtrimn38
++ dtrimn37 dtrimn36 dtrimn35 dtrimn34 dtrimn33 dtrimn32 dtrimn31 dtrimn30 dtrimn29 dtrimn28 dtrimn27
++ dtrimn26 dtrimn25 dtrimn24 dtrimn23 dtrimn22 dtrimn21 dtrimn20 dtrimn19 dtrimn18 dtrimn17 dtrimn16
++ dtrimn15 dtrimn14 dtrimn13 dtrimn12 dtrimn11 dtrimn10 dtrimn9 dtrimn8 dtrimn7 dtrimn6 dtrimn5
++ dtrimn4 dtrimn3 dtrimn2 dtrimn1 dtrimn0 dtrim89 dtrim88 dtrim87 dtrim86 dtrim85 dtrim84 dtrim83
++ dtrim82 dtrim81 dtrim80 dtrim79 dtrim78 dtrim77 dtrim76 dtrim75 dtrim74 dtrim73 dtrim72 dtrim71
++ dtrim70 dtrim69 dtrim68 dtrim67 dtrim66 dtrim65 dtrim64 dtrim63 dtrim62 dtrim61 dtrim60 dtrim59
++ dtrim58 dtrim57 dtrim56 dtrim55 dtrim54 dtrim53 dtrim52 dtrim51 dtrim50 dtrim49 dtrim48 dtrim47
++ dtrim46 dtrim45 dtrim44 dtrim43 dtrim42 dtrim41 dtrim40 dtrim39 dtrim38 dtrim37 dtrim36 dtrim35
++ dtrim34 dtrim33 dtrim32 dtrim31 dtrim30 dtrim29 dtrim28 dtrim27 dtrim26 dtrim25 dtrim24 dtrim23
++ dtrim22 dtrim21 dtrim20 dtrim19 dtrim18 dtrim17 dtrim16 dtrim15 dtrim14 dtrim13 dtrim12 dtrim11
++ dtrim10 dtrim9 dtrim8 dtrim7 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] bench
 .model bench d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/calibrate_top.vvp"]
 abridge_reset [dctlrst] [ctlrst] to_analog
 abridge_out [dctldone dcal dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 dsel10 dsel11
@@ -166,22 +168,24 @@ abridge_out [dctldone dcal dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9
 + trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 trim70 trim71 trim72 trim73 trim74 trim75
 + trim76 trim77 trim78 trim79 trim80 trim81 trim82 trim83 trim84 trim85 trim86 trim87 trim88 trim89]
 + to_analog
-abridge_outn [dtrimn0 dtrimn1 dtrimn2 dtrimn3 dtrimn4 dtrimn5 dtrimn6 dtrimn7 dtrimn8 dtrimn9
-+ dtrimn10 dtrimn11 dtrimn12 dtrimn13 dtrimn14 dtrimn15 dtrimn16 dtrimn17 dtrimn18 dtrimn19 dtrimn20
-+ dtrimn21 dtrimn22 dtrimn23 dtrimn24 dtrimn25 dtrimn26 dtrimn27 dtrimn28 dtrimn29 dtrimn30 dtrimn31
-+ dtrimn32 dtrimn33 dtrimn34 dtrimn35 dtrimn36 dtrimn37 dtrimn38 dtrimn39 dtrimn40 dtrimn41 dtrimn42
-+ dtrimn43 dtrimn44 dtrimn45 dtrimn46 dtrimn47 dtrimn48 dtrimn49 dtrimn50 dtrimn51 dtrimn52 dtrimn53
-+ dtrimn54 dtrimn55 dtrimn56 dtrimn57 dtrimn58 dtrimn59 dtrimn60 dtrimn61 dtrimn62 dtrimn63 dtrimn64
-+ dtrimn65 dtrimn66 dtrimn67 dtrimn68 dtrimn69 dtrimn70 dtrimn71 dtrimn72 dtrimn73 dtrimn74 dtrimn75
-+ dtrimn76 dtrimn77 dtrimn78 dtrimn79 dtrimn80 dtrimn81 dtrimn82 dtrimn83 dtrimn84 dtrimn85 dtrimn86
-+ dtrimn87 dtrimn88 dtrimn89] [trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 trimn6 trimn7 trimn8 trimn9
-+ trimn10 trimn11 trimn12 trimn13 trimn14 trimn15 trimn16 trimn17 trimn18 trimn19 trimn20 trimn21
-+ trimn22 trimn23 trimn24 trimn25 trimn26 trimn27 trimn28 trimn29 trimn30 trimn31 trimn32 trimn33
-+ trimn34 trimn35 trimn36 trimn37 trimn38 trimn39 trimn40 trimn41 trimn42 trimn43 trimn44 trimn45
-+ trimn46 trimn47 trimn48 trimn49 trimn50 trimn51 trimn52 trimn53 trimn54 trimn55 trimn56 trimn57
-+ trimn58 trimn59 trimn60 trimn61 trimn62 trimn63 trimn64 trimn65 trimn66 trimn67 trimn68 trimn69
-+ trimn70 trimn71 trimn72 trimn73 trimn74 trimn75 trimn76 trimn77 trimn78 trimn79 trimn80 trimn81
-+ trimn82 trimn83 trimn84 trimn85 trimn86 trimn87 trimn88 trimn89] to_analog
+abridge_outn [dvsen1 dvsen2 dvsen3 dvsen4 dvsen5 dvsen6 dvsen7 dvsen8 dvsen9 dvsen10 dvsen11 dvsen12
++ dvsen13 dvsen14 dvsen15 dtrimn0 dtrimn1 dtrimn2 dtrimn3 dtrimn4 dtrimn5 dtrimn6 dtrimn7 dtrimn8
++ dtrimn9 dtrimn10 dtrimn11 dtrimn12 dtrimn13 dtrimn14 dtrimn15 dtrimn16 dtrimn17 dtrimn18 dtrimn19
++ dtrimn20 dtrimn21 dtrimn22 dtrimn23 dtrimn24 dtrimn25 dtrimn26 dtrimn27 dtrimn28 dtrimn29 dtrimn30
++ dtrimn31 dtrimn32 dtrimn33 dtrimn34 dtrimn35 dtrimn36 dtrimn37 dtrimn38 dtrimn39 dtrimn40 dtrimn41
++ dtrimn42 dtrimn43 dtrimn44 dtrimn45 dtrimn46 dtrimn47 dtrimn48 dtrimn49 dtrimn50 dtrimn51 dtrimn52
++ dtrimn53 dtrimn54 dtrimn55 dtrimn56 dtrimn57 dtrimn58 dtrimn59 dtrimn60 dtrimn61 dtrimn62 dtrimn63
++ dtrimn64 dtrimn65 dtrimn66 dtrimn67 dtrimn68 dtrimn69 dtrimn70 dtrimn71 dtrimn72 dtrimn73 dtrimn74
++ dtrimn75 dtrimn76 dtrimn77 dtrimn78 dtrimn79 dtrimn80 dtrimn81 dtrimn82 dtrimn83 dtrimn84 dtrimn85
++ dtrimn86 dtrimn87 dtrimn88 dtrimn89] [vsen1 vsen2 vsen3 vsen4 vsen5 vsen6 vsen7 vsen8 vsen9 vsen10
++ vsen11 vsen12 vsen13 vsen14 vsen15 trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 trimn6 trimn7 trimn8
++ trimn9 trimn10 trimn11 trimn12 trimn13 trimn14 trimn15 trimn16 trimn17 trimn18 trimn19 trimn20
++ trimn21 trimn22 trimn23 trimn24 trimn25 trimn26 trimn27 trimn28 trimn29 trimn30 trimn31 trimn32
++ trimn33 trimn34 trimn35 trimn36 trimn37 trimn38 trimn39 trimn40 trimn41 trimn42 trimn43 trimn44
++ trimn45 trimn46 trimn47 trimn48 trimn49 trimn50 trimn51 trimn52 trimn53 trimn54 trimn55 trimn56
++ trimn57 trimn58 trimn59 trimn60 trimn61 trimn62 trimn63 trimn64 trimn65 trimn66 trimn67 trimn68
++ trimn69 trimn70 trimn71 trimn72 trimn73 trimn74 trimn75 trimn76 trimn77 trimn78 trimn79 trimn80
++ trimn81 trimn82 trimn83 trimn84 trimn85 trimn86 trimn87 trimn88 trimn89] to_analog
 abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10
 + dcode11 dcode12 dcode13 dcode14 dcode15] [acode0 acode1 acode2 acode3 acode4 acode5 acode6
 + acode7 acode8 acode9 acode10 acode11 acode12 acode13 acode14 acode15] to_source
@@ -192,6 +196,10 @@ abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dco
 * the time points (doc/failures.md); keep the analog default.
 .option xtrtol=7
 .option klu
+* 1 pA at 1 V from every node to ground, far below the junction leakage of any node here. Without
+* it two mismatch samples stopped with "timestep too small" on a singular matrix, with the
+* sparse solver as with KLU (doc/failures.md).
+.option rshunt=1e12
 
 .control
 tran 400p 1004n uic

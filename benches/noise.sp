@@ -50,11 +50,10 @@ vb3 b3 0 0
 vbn3 bn3 0 {vdd}
 vb5 b5 0 0
 vbn5 bn5 0 {vdd}
-vcal cal 0 0
-vsel sel 0 0
+vvsen vsen 0 {vdd}
 
 * slice in evaluation
-xs vs tk tdn tup b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c vsupply 0 slice
+xs vs tk tdn tup b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 vsen ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c vsupply 0 slice
 cc c 0 3f
 
 * An inductor holds the open FG at the trip point, because it is a DC short and noiseless.
@@ -97,13 +96,13 @@ r8r ph2lr0 ph2lr 20
 r9r ph2lbr0 ph2lbr 20
 
 * gamma: output held at the trip point, FG free
-xgamma vsr tkr tdnr tupr b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 cal sel ph1r ph1br ph1er ph1ebr ph2r ph2br ph2lr ph2lbr latr cg vsupply 0 slice
+xgamma vsr tkr tdnr tupr b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 vsen ph1r ph1br ph1er ph1ebr ph2r ph2br ph2lr ph2lbr latr cg vsupply 0 slice
 cgc cg 0 3f
 egamma xgamma.out1 0 xs.out1 0 1
 lgamma xgamma.out1 xgamma.fg 1e9
 
 * Cin: FG and output held, the FG current gives the capacitance to the driven plates
-xcap vsr tkr tdnr tupr b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 cal sel ph1r ph1br ph1er ph1ebr ph2r ph2br ph2lr ph2lbr latr cc2 vsupply 0 slice
+xcap vsr tkr tdnr tupr b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 vsen ph1r ph1br ph1er ph1ebr ph2r ph2br ph2lr ph2lbr latr cc2 vsupply 0 slice
 ccc cc2 0 3f
 ecapout xcap.out1 0 xs.out1 0 1
 ecapfg fgheld 0 xs.out1 0 1

@@ -16,8 +16,7 @@ vb3 b3 0 0
 vbn3 bn3 0 {vdd}
 vb5 b5 0 0
 vbn5 bn5 0 {vdd}
-vcal cal 0 0
-vsel sel 0 0
+vvsen vsen 0 {vdd}
 
 * reset phases: access switch and VS switch on, latch in reset
 vph1 ph10 0 {vdd}
@@ -53,7 +52,7 @@ r6 ph1e0 ph1e 20
 r7 ph1eb0 ph1eb 20
 r8 ph2l0 ph2l 20
 r9 ph2lb0 ph2lb 20
-xclosed vs tk tdn tup b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c vsupply 0 slice
+xclosed vs tk tdn tup b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 vsen ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c vsupply 0 slice
 cc c 0 3f
 ifg 0 xclosed.fg dc 0 ac 0
 iout 0 xclosed.out1 dc 0 ac 0
@@ -73,7 +72,7 @@ r6o open0 ph1eo 20
 r7o openb0 ph1ebo 20
 r8o ph2l0 ph2lo 20
 r9o ph2lb0 ph2lbo 20
-xopen vso tko tdno tupo b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 cal sel ph1o ph1bo ph1eo ph1ebo ph2o ph2bo ph2lo ph2lbo lato co vsupply 0 slice
+xopen vso tko tdno tupo b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 vsen ph1o ph1bo ph1eo ph1ebo ph2o ph2bo ph2lo ph2lbo lato co vsupply 0 slice
 cco co 0 3f
 lopen xopen.out1 xopen.fg 1e9
 ifgo 0 xopen.fg dc 0 ac 0

@@ -35,8 +35,7 @@ vb3 b3 0 0
 vbn3 bn3 0 {vdd}
 vb5 b5 0 0
 vbn5 bn5 0 {vdd}
-vcal cal 0 0
-vsel sel 0 0
+vvsen vsen 0 {vdd}
 
 * slice with its FG starting at 0 V, each slice on its own source resistors
 rtdnl tdn0 tdnl 300
@@ -53,7 +52,7 @@ r6l ph2b0 ph2bl 20
 r8l ph2l0 ph2ll 20
 r9l ph2lb0 ph2lbl 20
 r7l lat0 latl 20
-xlow vsl tkl tdnl tupl b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 cal sel ph1l ph1bl ph1el ph1ebl ph2l ph2bl ph2ll ph2lbl latl cl vsupply 0 slice
+xlow vsl tkl tdnl tupl b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 vsen ph1l ph1bl ph1el ph1ebl ph2l ph2bl ph2ll ph2lbl latl cl vsupply 0 slice
 ccl cl 0 3f
 
 * slice with its FG starting at VDD
@@ -71,7 +70,7 @@ r6h ph2b0 ph2bh 20
 r8h ph2l0 ph2lh 20
 r9h ph2lb0 ph2lbh 20
 r7h lat0 lath 20
-xhigh vsh tkh tdnh tuph b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 cal sel ph1h ph1bh ph1eh ph1ebh ph2h ph2bh ph2lh ph2lbh lath ch vsupply 0 slice
+xhigh vsh tkh tdnh tuph b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 vsen ph1h ph1bh ph1eh ph1ebh ph2h ph2bh ph2lh ph2lbh lath ch vsupply 0 slice
 cch ch 0 3f
 
 * start each FG at a rail

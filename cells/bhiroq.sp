@@ -14,9 +14,10 @@
 + TRIMN57 TRIMN58 TRIMN59 TRIMN60 TRIMN61 TRIMN62 TRIMN63 TRIMN64 TRIMN65 TRIMN66 TRIMN67 TRIMN68
 + TRIMN69 TRIMN70 TRIMN71 TRIMN72 TRIMN73 TRIMN74 TRIMN75 TRIMN76 TRIMN77 TRIMN78 TRIMN79 TRIMN80
 + TRIMN81 TRIMN82 TRIMN83 TRIMN84 TRIMN85 TRIMN86 TRIMN87 TRIMN88 TRIMN89 SEL1 SEL2 SEL3 SEL4 SEL5
-+ SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 CAL CTLDONE C1 C2 C3 C4 C5 C6 C7 C8 C9 C10
++ SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 VSEN1 VSEN2 VSEN3 VSEN4 VSEN5 VSEN6 VSEN7
++ VSEN8 VSEN9 VSEN10 VSEN11 VSEN12 VSEN13 VSEN14 VSEN15 CAL CTLDONE C1 C2 C3 C4 C5 C6 C7 C8 C9 C10
 + C11 C12 C13 C14 C15
-* In the transistor view the controller runs outside the macro, so its TRIM, TRIMN, SEL and CAL
+* In the transistor view the controller runs outside the macro, so its TRIM, TRIMN, SEL, VSEN and CAL
 * outputs and the latch outputs C1 to C15 that it reads are pins here.
 xladder REFH REFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 VSS ladder
 xcore VDD VSS AIN REFH REFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t1 t2 t3 t4 t5 t6 t7
@@ -35,6 +36,7 @@ xcore VDD VSS AIN REFH REFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t
 + TRIMN57 TRIMN58 TRIMN59 TRIMN60 TRIMN61 TRIMN62 TRIMN63 TRIMN64 TRIMN65 TRIMN66 TRIMN67 TRIMN68
 + TRIMN69 TRIMN70 TRIMN71 TRIMN72 TRIMN73 TRIMN74 TRIMN75 TRIMN76 TRIMN77 TRIMN78 TRIMN79 TRIMN80
 + TRIMN81 TRIMN82 TRIMN83 TRIMN84 TRIMN85 TRIMN86 TRIMN87 TRIMN88 TRIMN89 SEL1 SEL2 SEL3 SEL4 SEL5
-+ SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 CAL CTLDONE C1 C2 C3 C4 C5 C6 C7 C8 C9 C10
++ SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 VSEN1 VSEN2 VSEN3 VSEN4 VSEN5 VSEN6 VSEN7
++ VSEN8 VSEN9 VSEN10 VSEN11 VSEN12 VSEN13 VSEN14 VSEN15 CAL CTLDONE C1 C2 C3 C4 C5 C6 C7 C8 C9 C10
 + C11 C12 C13 C14 C15 core
 .ends bhiroq

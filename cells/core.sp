@@ -15,33 +15,19 @@
 + TRIMN56 TRIMN57 TRIMN58 TRIMN59 TRIMN60 TRIMN61 TRIMN62 TRIMN63 TRIMN64 TRIMN65 TRIMN66 TRIMN67
 + TRIMN68 TRIMN69 TRIMN70 TRIMN71 TRIMN72 TRIMN73 TRIMN74 TRIMN75 TRIMN76 TRIMN77 TRIMN78 TRIMN79
 + TRIMN80 TRIMN81 TRIMN82 TRIMN83 TRIMN84 TRIMN85 TRIMN86 TRIMN87 TRIMN88 TRIMN89 SEL1 SEL2 SEL3
-+ SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 CAL CTLDONE C1 C2 C3 C4 C5 C6 C7
++ SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 VSEN1 VSEN2 VSEN3 VSEN4 VSEN5
++ VSEN6 VSEN7 VSEN8 VSEN9 VSEN10 VSEN11 VSEN12 VSEN13 VSEN14 VSEN15 CAL CTLDONE C1 C2 C3 C4 C5 C6 C7
 + C8 C9 C10 C11 C12 C13 C14 C15
 * The mux takes its taps on pins of their own (M1 to M15), which the macro ties to the
 * ladder taps, so that a bench can offset the calibration input alone.
 
-* controller outputs with fanout enter through kit buffers
+* CAL and CTLDONE, which have fanout, enter through kit buffers; SEL(k) drives one NAND of
+* the mux and VSEN(k) one NAND in slice k
 xcal calbuf CAL VDD VSS sg13g2_buf_2
 xdone DONE CTLDONE VDD VSS sg13g2_buf_2
-xsel1 selbuf1 SEL1 VDD VSS sg13g2_buf_1
-xsel2 selbuf2 SEL2 VDD VSS sg13g2_buf_1
-xsel3 selbuf3 SEL3 VDD VSS sg13g2_buf_1
-xsel4 selbuf4 SEL4 VDD VSS sg13g2_buf_1
-xsel5 selbuf5 SEL5 VDD VSS sg13g2_buf_1
-xsel6 selbuf6 SEL6 VDD VSS sg13g2_buf_1
-xsel7 selbuf7 SEL7 VDD VSS sg13g2_buf_1
-xsel8 selbuf8 SEL8 VDD VSS sg13g2_buf_1
-xsel9 selbuf9 SEL9 VDD VSS sg13g2_buf_1
-xsel10 selbuf10 SEL10 VDD VSS sg13g2_buf_1
-xsel11 selbuf11 SEL11 VDD VSS sg13g2_buf_1
-xsel12 selbuf12 SEL12 VDD VSS sg13g2_buf_1
-xsel13 selbuf13 SEL13 VDD VSS sg13g2_buf_1
-xsel14 selbuf14 SEL14 VDD VSS sg13g2_buf_1
-xsel15 selbuf15 SEL15 VDD VSS sg13g2_buf_1
 
-xsampler AIN M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 vs calbuf selbuf1 selbuf2 selbuf3
-+ selbuf4 selbuf5 selbuf6 selbuf7 selbuf8 selbuf9 selbuf10 selbuf11 selbuf12 selbuf13 selbuf14
-+ selbuf15 ph1 ph1b ph2 ph2b VDD VSS sampler
+xsampler AIN M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 vs calbuf SEL1 SEL2 SEL3 SEL4 SEL5
++ SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 ph1 ph1b ph2 ph2b VDD VSS sampler
 xclkgen CLK RST_N ph1e ph1eb ph1 ph1b ph2 ph2b ph2l ph2lb lat VDD VSS clkgen
 xbank VDD VSS vs REFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 REFH TRIM0 TRIM1 TRIM2
 + TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17
@@ -57,9 +43,9 @@ xbank VDD VSS vs REFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 REFH TR
 + TRIMN47 TRIMN48 TRIMN49 TRIMN50 TRIMN51 TRIMN52 TRIMN53 TRIMN54 TRIMN55 TRIMN56 TRIMN57 TRIMN58
 + TRIMN59 TRIMN60 TRIMN61 TRIMN62 TRIMN63 TRIMN64 TRIMN65 TRIMN66 TRIMN67 TRIMN68 TRIMN69 TRIMN70
 + TRIMN71 TRIMN72 TRIMN73 TRIMN74 TRIMN75 TRIMN76 TRIMN77 TRIMN78 TRIMN79 TRIMN80 TRIMN81 TRIMN82
-+ TRIMN83 TRIMN84 TRIMN85 TRIMN86 TRIMN87 TRIMN88 TRIMN89 selbuf1 selbuf2 selbuf3 selbuf4 selbuf5
-+ selbuf6 selbuf7 selbuf8 selbuf9 selbuf10 selbuf11 selbuf12 selbuf13 selbuf14 selbuf15 calbuf ph1
-+ ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 bank
++ TRIMN83 TRIMN84 TRIMN85 TRIMN86 TRIMN87 TRIMN88 TRIMN89 VSEN1 VSEN2 VSEN3 VSEN4 VSEN5 VSEN6 VSEN7
++ VSEN8 VSEN9 VSEN10 VSEN11 VSEN12 VSEN13 VSEN14 VSEN15 ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat
++ c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 bank
 xoutreg c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
 + D10 D11 D12 D13 D14 VDD VSS outreg
 .ends core

@@ -1,15 +1,12 @@
 * Floating-gate inverter stage
-.subckt fgstage VS TK FG OUT CAL SEL PH1E PH1EB PH2 PH2B VDD VSS
-* park the plate while another comparator calibrates
-xselb selb SEL VDD VSS sg13g2_inv_1 $ kit gate, static
-xen en CAL selb VDD VSS sg13g2_nand2_1 $ kit gate, static
-
-* Drive the VS switch from PH1E, one gate after the access switch opens. The plate floats in
-* PH1 while another comparator calibrates, so VS carries only comparator k's Cin.
+.subckt fgstage VS TK FG OUT VSEN PH1E PH1EB PH2 PH2B VDD VSS
+* Drive the VS switch from PH1E, one gate after the access switch opens. The controller
+* clears VSEN while another comparator calibrates: the plate then floats in PH1, so VS carries
+* only the calibrating comparator's Cin.
 xsdp svsb PH1E VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ NAND2 driving the 20u p switch
-xsdq svsb en VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ as xsdp
+xsdq svsb VSEN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ as xsdp
 xsdn svsb PH1E sdm VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ series pair, twice the width
-xsdm sdm en VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ as xsdn
+xsdm sdm VSEN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ as xsdn
 xsin svs svsb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ n switch off 128 ps after PH1E at slow, 23 ps before PH2 (2u overlapped it)
 xsip svs svsb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 $ twice the n width
 

@@ -7,6 +7,7 @@ module cal_ctrl (
     output logic [89:0] trim,
     output logic [89:0] trim_n,
     output logic [15:1] sel,
+    output logic [15:1] vs_en,
     output logic        cal,
     output logic        done
 );
@@ -96,5 +97,8 @@ module cal_ctrl (
     // Both polarities of every trim bit, so each slice's select switches take their gates
     // from the register and the bank holds no static inverters
     assign trim_n = ~trim;
+
+    // Each comparator's VS switch, enabled unless another comparator calibrates
+    assign vs_en = sel | {15{~cal}};
 
 endmodule

@@ -23,8 +23,7 @@ r7 ph2l0 ph2l 20
 r8 ph2lb0 ph2lb 20
 r9 lat0 lat 20
 
-vcal cal 0 0
-vsel sel 0 0
+vvsen vsen 0 {vdd}
 
 * taps k-1, k, k+1 through the ladder's mid-scale Thevenin resistance
 vtdn tdn0 0 0.5625
@@ -54,7 +53,7 @@ chighvs highvs 0 0.6p
 rhightk tk0 hightk 300
 rhightdn tdn0 hightdn 300
 rhightup tup0 hightup 300
-xhigh highvs hightk hightdn hightup highb0 highb1 highb2 highb3 highb4 highb5 highbn0 highbn1 highbn2 highbn3 highbn4 highbn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat chigh vsupply 0 slice
+xhigh highvs hightk hightdn hightup highb0 highb1 highb2 highb3 highb4 highb5 highbn0 highbn1 highbn2 highbn3 highbn4 highbn5 vsen ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat chigh vsupply 0 slice
 cchigh chigh 0 3f
 
 * low
@@ -77,7 +76,7 @@ clowvs lowvs 0 0.6p
 rlowtk tk0 lowtk 300
 rlowtdn tdn0 lowtdn 300
 rlowtup tup0 lowtup 300
-xlow lowvs lowtk lowtdn lowtup lowb0 lowb1 lowb2 lowb3 lowb4 lowb5 lowbn0 lowbn1 lowbn2 lowbn3 lowbn4 lowbn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat clow vsupply 0 slice
+xlow lowvs lowtk lowtdn lowtup lowb0 lowb1 lowb2 lowb3 lowb4 lowb5 lowbn0 lowbn1 lowbn2 lowbn3 lowbn4 lowbn5 vsen ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat clow vsupply 0 slice
 cclow clow 0 3f
 
 * the tap kicked at the start of PH2 in the test cycle, as the ladder does
@@ -102,7 +101,7 @@ vkickkick kicktk0 tk0 exp(0 17m 6.5n 10p 6.52n 0.45n)
 rkicktk kicktk0 kicktk 300
 rkicktdn tdn0 kicktdn 300
 rkicktup tup0 kicktup 300
-xkick kickvs kicktk kicktdn kicktup kickb0 kickb1 kickb2 kickb3 kickb4 kickb5 kickbn0 kickbn1 kickbn2 kickbn3 kickbn4 kickbn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat ckick vsupply 0 slice
+xkick kickvs kicktk kicktdn kicktup kickb0 kickb1 kickb2 kickb3 kickb4 kickb5 kickbn0 kickbn1 kickbn2 kickbn3 kickbn4 kickbn5 vsen ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat ckick vsupply 0 slice
 cckick ckick 0 3f
 
 * trim codes 00000 and 11111, h clear
@@ -126,7 +125,7 @@ czerovs zerovs 0 0.6p
 rzerotk tk0 zerotk 300
 rzerotdn tdn0 zerotdn 300
 rzerotup tup0 zerotup 300
-xzero zerovs zerotk zerotdn zerotup zerob0 zerob1 zerob2 zerob3 zerob4 zerob5 zerobn0 zerobn1 zerobn2 zerobn3 zerobn4 zerobn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat czero vsupply 0 slice
+xzero zerovs zerotk zerotdn zerotup zerob0 zerob1 zerob2 zerob3 zerob4 zerob5 zerobn0 zerobn1 zerobn2 zerobn3 zerobn4 zerobn5 vsen ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat czero vsupply 0 slice
 cczero czero 0 3f
 
 * full
@@ -149,7 +148,7 @@ cfullvs fullvs 0 0.6p
 rfulltk tk0 fulltk 300
 rfulltdn tdn0 fulltdn 300
 rfulltup tup0 fulltup 300
-xfull fullvs fulltk fulltdn fulltup fullb0 fullb1 fullb2 fullb3 fullb4 fullb5 fullbn0 fullbn1 fullbn2 fullbn3 fullbn4 fullbn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat cfull vsupply 0 slice
+xfull fullvs fulltk fulltdn fulltup fullb0 fullb1 fullb2 fullb3 fullb4 fullb5 fullbn0 fullbn1 fullbn2 fullbn3 fullbn4 fullbn5 vsen ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat cfull vsupply 0 slice
 ccfull cfull 0 3f
 
 .save v(chigh) v(clow) v(ckick) v(czero) v(cfull) v(kicktk0) v(vsupply)

@@ -77,7 +77,8 @@ xdut vsupply vssm ain refh refl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t
 + one one one one one zero one one one one one zero one one one one one zero one one one one one
 + zero one one one one one zero one one one one one zero one one one one one zero one one one one
 + one zero one one one one one zero one sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
-+ sel12 sel13 sel14 sel15 cal zero c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 core
++ sel12 sel13 sel14 sel15 vsen1 vsen2 vsen3 vsen4 vsen5 vsen6 vsen7 vsen8 vsen9 vsen10 vsen11 vsen12
++ vsen13 vsen14 vsen15 cal zero c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 core
 
 * output pins load
 cd0 d0 0 10f
@@ -127,11 +128,14 @@ actl [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dclk dst
 + doff13 doff12 doff11 doff10 doff9 doff8 doff7 doff6 doff5 doff4 doff3 doff2 doff1 doff0 dcode15
 + dcode14 dcode13 dcode12 dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2
 + dcode1 dcode0 dcal dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4
-+ dsel3 dsel2 dsel1] bench
++ dsel3 dsel2 dsel1 dvsen15 dvsen14 dvsen13 dvsen12 dvsen11 dvsen10 dvsen9 dvsen8 dvsen7 dvsen6
++ dvsen5 dvsen4 dvsen3 dvsen2 dvsen1] bench
 .model bench d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/conv_cal_top.vvp"]
 abridge_out [dcal dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 dsel10 dsel11 dsel12 dsel13
-+ dsel14 dsel15] [cal sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14
-+ sel15] to_analog
++ dsel14 dsel15 dvsen1 dvsen2 dvsen3 dvsen4 dvsen5 dvsen6 dvsen7 dvsen8 dvsen9 dvsen10 dvsen11
++ dvsen12 dvsen13 dvsen14 dvsen15] [cal sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 vsen1 vsen2 vsen3 vsen4 vsen5 vsen6 vsen7 vsen8 vsen9 vsen10 vsen11 vsen12
++ vsen13 vsen14 vsen15] to_analog
 abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 dcode10 dcode11
 + dcode12 dcode13 dcode14 dcode15 doff0 doff1 doff2 doff3 doff4 doff5 doff6 doff7 doff8 doff9 doff10
 + doff11 doff12 doff13 doff14 doff15] [acode0 acode1 acode2 acode3 acode4 acode5 acode6 acode7
@@ -143,6 +147,10 @@ abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dco
 * keep the analog truncation tolerance beside d_cosim (see calibrate)
 .option xtrtol=7
 .option klu
+* 1 pA at 1 V from every node to ground, far below the junction leakage of any node here. Without
+* it two mismatch samples stopped with "timestep too small" on a singular matrix, with the
+* sparse solver as with KLU (doc/failures.md).
+.option rshunt=1e12
 
 .control
 tran 400p 1064n uic

@@ -36,8 +36,7 @@ vb3 b3 0 0
 vbn3 bn3 0 {vdd}
 vb5 b5 0 0
 vbn5 bn5 0 {vdd}
-vcal cal 0 0
-vsel sel 0 0
+vvsen vsen 0 {vdd}
 
 * taps k-1, k, k+1 through the ladder's mid-scale Thevenin resistance
 vtdn tdn0 0 0.5625
@@ -47,7 +46,7 @@ vtup tup0 0 0.6375
 * held test level after a first cycle that decides high, and one that decides low
 vtesthigh testhigh 0 0.6
 vprimehigh inhigh testhigh pwl(0 50m 2.9n 50m 3n 0)
-xhigh vsh tkh tdnh tuph b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat ch vsupply 0 slice
+xhigh vsh tkh tdnh tuph b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 vsen ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat ch vsupply 0 slice
 rinh inhigh vsh 100
 cvsh vsh 0 0.6p
 rtkh tk0 tkh 300
@@ -57,7 +56,7 @@ cch ch 0 3f
 
 vtestlow testlow 0 0.6
 vprimelow inlow testlow pwl(0 -50m 2.9n -50m 3n 0)
-xlow vsl tkl tdnl tupl b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat cl vsupply 0 slice
+xlow vsl tkl tdnl tupl b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 vsen ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat cl vsupply 0 slice
 rinl inlow vsl 100
 cvsl vsl 0 0.6p
 rtkl tk0 tkl 300

@@ -3,8 +3,9 @@ Bhiroq supply power of each block while converting
 .include "../../cells/bank.sp"
 
 * The converter core's blocks at the top level, each on its own supply branch, so that the
-* current of each block is that of its 0 V source. Conversion only: trim code 10000 (both polarities), CAL and
-* SEL low, a ramp over the input range across 24 cycles, power over cycles 4 to 24.
+* current of each block is that of its 0 V source. Conversion only: trim code 10000 (both
+* polarities), CAL and SEL low, every VSEN high, a ramp over the input range across 24 cycles,
+* power over cycles 4 to 24.
 .param tclk=4n
 .param trelease=9n
 
@@ -43,24 +44,8 @@ rin ain0 ain 100
 xladder refh refl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vssm ladder
 xcal calbuf zero vdd_logic vssm sg13g2_buf_2
 xdone done zero vdd_logic vssm sg13g2_buf_2
-xsel1 selbuf1 zero vdd_logic vssm sg13g2_buf_1
-xsel2 selbuf2 zero vdd_logic vssm sg13g2_buf_1
-xsel3 selbuf3 zero vdd_logic vssm sg13g2_buf_1
-xsel4 selbuf4 zero vdd_logic vssm sg13g2_buf_1
-xsel5 selbuf5 zero vdd_logic vssm sg13g2_buf_1
-xsel6 selbuf6 zero vdd_logic vssm sg13g2_buf_1
-xsel7 selbuf7 zero vdd_logic vssm sg13g2_buf_1
-xsel8 selbuf8 zero vdd_logic vssm sg13g2_buf_1
-xsel9 selbuf9 zero vdd_logic vssm sg13g2_buf_1
-xsel10 selbuf10 zero vdd_logic vssm sg13g2_buf_1
-xsel11 selbuf11 zero vdd_logic vssm sg13g2_buf_1
-xsel12 selbuf12 zero vdd_logic vssm sg13g2_buf_1
-xsel13 selbuf13 zero vdd_logic vssm sg13g2_buf_1
-xsel14 selbuf14 zero vdd_logic vssm sg13g2_buf_1
-xsel15 selbuf15 zero vdd_logic vssm sg13g2_buf_1
-xsampler ain t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vs calbuf selbuf1 selbuf2 selbuf3
-+ selbuf4 selbuf5 selbuf6 selbuf7 selbuf8 selbuf9 selbuf10 selbuf11 selbuf12 selbuf13 selbuf14
-+ selbuf15 ph1 ph1b ph2 ph2b vdd_sampler vssm sampler
+xsampler ain t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vs calbuf zero zero zero zero zero
++ zero zero zero zero zero zero zero zero zero zero ph1 ph1b ph2 ph2b vdd_sampler vssm sampler
 xclkgen clk rst_n ph1e ph1eb ph1 ph1b ph2 ph2b ph2l ph2lb lat vdd_clkgen vssm clkgen
 xbank vdd_bank vssm vs refl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 refh zero zero zero
 + zero one zero zero zero zero zero one zero zero zero zero zero one zero zero zero zero zero one
@@ -71,9 +56,8 @@ xbank vdd_bank vssm vs refl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 r
 + one zero one one one one one zero one one one one one zero one one one one one zero one one one
 + one one zero one one one one one zero one one one one one zero one one one one one zero one one
 + one one one zero one one one one one zero one one one one one zero one one one one one zero one
-+ one one one one zero one selbuf1 selbuf2 selbuf3 selbuf4 selbuf5 selbuf6 selbuf7 selbuf8 selbuf9
-+ selbuf10 selbuf11 selbuf12 selbuf13 selbuf14 selbuf15 calbuf ph1 ph1b ph1e ph1eb ph2 ph2b ph2l
-+ ph2lb lat c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 bank
++ one one one one zero one one one one one one one one one one one one one one one one ph1 ph1b ph1e
++ ph1eb ph2 ph2b ph2l ph2lb lat c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 bank
 xoutreg c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + d10 d11 d12 d13 d14 vdd_outreg vssm outreg
 

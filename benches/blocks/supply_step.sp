@@ -63,10 +63,9 @@ vb0 b0 vssm {code0*vdd}
 vbn0 bn0 vssm {(1-code0)*vdd}
 vb5 b5 vssm {half*vdd}
 vbn5 bn5 vssm {(1-half)*vdd}
-vcal cal vssm 0
-vsel sel vssm 0
+vvsen vsen vssm {vdd}
 
-xs vs tk tdn tup b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 cal sel ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c vsupply vssm slice
+xs vs tk tdn tup b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 vsen ph1 ph1b ph1e ph1eb ph2 ph2b ph2l ph2lb lat c vsupply vssm slice
 cc c vssm 3f
 
 .save v(c) v(vsupply) v(vssm)

@@ -5,7 +5,8 @@
 module calibrate_top (
     input  logic [31:0]   din,
     input  logic          strobe,
-    output logic [213:192] dout6,
+    output logic [228:224] dout7,
+    output logic [223:192] dout6,
     output logic [191:160] dout5,
     output logic [159:128] dout4,
     output logic [127:96] dout3,
@@ -28,6 +29,7 @@ module calibrate_top (
     logic [89:0] trim;
     logic [89:0] trim_n;
     logic [15:1] sel;
+    logic [15:1] vs_en;
     logic        cal;
     logic        done;
     int          cycle = 0;
@@ -35,9 +37,9 @@ module calibrate_top (
     // Held input code, starting on tap 1 as the first mid
     logic [15:0] code = 16'(8192 + 3072);
 
-    // Icarus d_cosim carries at most 32 bits a port, so dout leaves in seven
-    // ports. Their nodes, most significant first, are those of one 214-bit vector.
-    assign {dout6, dout5, dout4, dout3, dout2, dout1, dout0} = {rst_n, code, done, cal, sel, trim_n, trim};
+    // Icarus d_cosim carries at most 32 bits a port, so dout leaves in eight
+    // ports. Their nodes, most significant first, are those of one 229-bit vector.
+    assign {dout7, dout6, dout5, dout4, dout3, dout2, dout1, dout0} = {rst_n, code, done, cal, sel, vs_en, trim_n, trim};
 
     assign clk = din[0];
     assign d   = din[16:2];
@@ -61,6 +63,7 @@ module calibrate_top (
         .trim  (trim),
         .trim_n(trim_n),
         .sel   (sel),
+        .vs_en (vs_en),
         .cal   (cal),
         .done  (done)
     );

@@ -4,7 +4,7 @@
 
 module conv_cal_top (
     input  logic [16:0]  din,
-    output logic [47:32] dout1,
+    output logic [62:32] dout1,
     output logic [31:0]  dout0
 );
 
@@ -19,11 +19,15 @@ module conv_cal_top (
     logic [15:0] offset = 16'd32768;
     logic        cal = 1'b0;
     logic [15:1] sel = '0;
+    logic [15:1] vs_en;
     int          cycle = 0;
 
     // Icarus d_cosim carries at most 32 bits a port, so dout leaves in two
-    // ports. Their nodes, most significant first, are those of one 48-bit vector.
-    assign {dout1, dout0} = {offset, code, cal, sel};
+    // ports. Their nodes, most significant first, are those of one 63-bit vector.
+    assign {dout1, dout0} = {offset, code, cal, sel, vs_en};
+
+    // As the controller: each VS switch enabled unless another comparator calibrates
+    assign vs_en = sel | {15{~cal}};
 
     assign c      = din[16:2];
     assign clk    = din[1];

@@ -4,7 +4,7 @@
 
 module convert_top (
     input  logic [31:0]   din,
-    output logic [196:192] dout6,
+    output logic [211:192] dout6,
     output logic [191:160] dout5,
     output logic [159:128] dout4,
     output logic [127:96] dout3,
@@ -20,14 +20,15 @@ module convert_top (
     logic [89:0] trim;
     logic [89:0] trim_n;
     logic [15:1] sel;
+    logic [15:1] vs_en;
     logic        cal;
     logic        done;
     logic        done_seen = 1'b0;
     int          cycle = 0;
 
     // Icarus d_cosim carries at most 32 bits a port, so dout leaves in seven
-    // ports. Their nodes, most significant first, are those of one 197-bit vector.
-    assign {dout6, dout5, dout4, dout3, dout2, dout1, dout0} = {done, cal, sel, trim_n, trim};
+    // ports. Their nodes, most significant first, are those of one 212-bit vector.
+    assign {dout6, dout5, dout4, dout3, dout2, dout1, dout0} = {done, cal, sel, vs_en, trim_n, trim};
 
     assign clk = din[0];
     assign d   = din[16:2];
@@ -46,6 +47,7 @@ module convert_top (
         .trim  (trim),
         .trim_n(trim_n),
         .sel   (sel),
+        .vs_en (vs_en),
         .cal   (cal),
         .done  (done)
     );

@@ -16,21 +16,22 @@ aclk [clk rst strobe] [clk_d rst_d strobe_d] to_digital
 atop [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2
 + d1 d0 rst_d clk_d strobe_d] [ctlrst code15 code14 code13 code12 code11 code10 code9 code8 code7
 + code6 code5 code4 code3 code2 code1 code0 done cal sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
-+ sel7 sel6 sel5 sel4 sel3 sel2 sel1 trimn89 trimn88 trimn87 trimn86 trimn85 trimn84 trimn83 trimn82
-+ trimn81 trimn80 trimn79 trimn78 trimn77 trimn76 trimn75 trimn74 trimn73 trimn72 trimn71 trimn70
-+ trimn69 trimn68 trimn67 trimn66 trimn65 trimn64 trimn63 trimn62 trimn61 trimn60 trimn59 trimn58
-+ trimn57 trimn56 trimn55 trimn54 trimn53 trimn52 trimn51 trimn50 trimn49 trimn48 trimn47 trimn46
-+ trimn45 trimn44 trimn43 trimn42 trimn41 trimn40 trimn39 trimn38 trimn37 trimn36 trimn35 trimn34
-+ trimn33 trimn32 trimn31 trimn30 trimn29 trimn28 trimn27 trimn26 trimn25 trimn24 trimn23 trimn22
-+ trimn21 trimn20 trimn19 trimn18 trimn17 trimn16 trimn15 trimn14 trimn13 trimn12 trimn11 trimn10
-+ trimn9 trimn8 trimn7 trimn6 trimn5 trimn4 trimn3 trimn2 trimn1 trimn0 trim89 trim88 trim87 trim86
-+ trim85 trim84 trim83 trim82 trim81 trim80 trim79 trim78 trim77 trim76 trim75 trim74 trim73 trim72
-+ trim71 trim70 trim69 trim68 trim67 trim66 trim65 trim64 trim63 trim62 trim61 trim60 trim59 trim58
-+ trim57 trim56 trim55 trim54 trim53 trim52 trim51 trim50 trim49 trim48 trim47 trim46 trim45 trim44
-+ trim43 trim42 trim41 trim40 trim39 trim38 trim37 trim36 trim35 trim34 trim33 trim32 trim31 trim30
-+ trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21 trim20 trim19 trim18 trim17 trim16
-+ trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1
-+ trim0] calibrate
++ sel7 sel6 sel5 sel4 sel3 sel2 sel1 vsen15 vsen14 vsen13 vsen12 vsen11 vsen10 vsen9 vsen8 vsen7
++ vsen6 vsen5 vsen4 vsen3 vsen2 vsen1 trimn89 trimn88 trimn87 trimn86 trimn85 trimn84 trimn83
++ trimn82 trimn81 trimn80 trimn79 trimn78 trimn77 trimn76 trimn75 trimn74 trimn73 trimn72 trimn71
++ trimn70 trimn69 trimn68 trimn67 trimn66 trimn65 trimn64 trimn63 trimn62 trimn61 trimn60 trimn59
++ trimn58 trimn57 trimn56 trimn55 trimn54 trimn53 trimn52 trimn51 trimn50 trimn49 trimn48 trimn47
++ trimn46 trimn45 trimn44 trimn43 trimn42 trimn41 trimn40 trimn39 trimn38 trimn37 trimn36 trimn35
++ trimn34 trimn33 trimn32 trimn31 trimn30 trimn29 trimn28 trimn27 trimn26 trimn25 trimn24 trimn23
++ trimn22 trimn21 trimn20 trimn19 trimn18 trimn17 trimn16 trimn15 trimn14 trimn13 trimn12 trimn11
++ trimn10 trimn9 trimn8 trimn7 trimn6 trimn5 trimn4 trimn3 trimn2 trimn1 trimn0 trim89 trim88 trim87
++ trim86 trim85 trim84 trim83 trim82 trim81 trim80 trim79 trim78 trim77 trim76 trim75 trim74 trim73
++ trim72 trim71 trim70 trim69 trim68 trim67 trim66 trim65 trim64 trim63 trim62 trim61 trim60 trim59
++ trim58 trim57 trim56 trim55 trim54 trim53 trim52 trim51 trim50 trim49 trim48 trim47 trim46 trim45
++ trim44 trim43 trim42 trim41 trim40 trim39 trim38 trim37 trim36 trim35 trim34 trim33 trim32 trim31
++ trim30 trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21 trim20 trim19 trim18 trim17
++ trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2
++ trim1 trim0] calibrate
 .model calibrate d_cosim simulation="ivlng" delay=1p sim_args=["build/cosim/calibrate_top.vvp"]
 
 * Held input from the code, 0.2 V + code * 0.8 V / 65536

@@ -14,7 +14,8 @@ aclk [clk rst] [clk_d rst_d] to_digital
 * Controller top
 atop [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2
 + d1 d0 rst_d clk_d] [done cal sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4
-+ sel3 sel2 sel1 trimn89 trimn88 trimn87 trimn86 trimn85 trimn84 trimn83 trimn82 trimn81 trimn80
++ sel3 sel2 sel1 vsen15 vsen14 vsen13 vsen12 vsen11 vsen10 vsen9 vsen8 vsen7 vsen6 vsen5 vsen4 vsen3
++ vsen2 vsen1 trimn89 trimn88 trimn87 trimn86 trimn85 trimn84 trimn83 trimn82 trimn81 trimn80
 + trimn79 trimn78 trimn77 trimn76 trimn75 trimn74 trimn73 trimn72 trimn71 trimn70 trimn69 trimn68
 + trimn67 trimn66 trimn65 trimn64 trimn63 trimn62 trimn61 trimn60 trimn59 trimn58 trimn57 trimn56
 + trimn55 trimn54 trimn53 trimn52 trimn51 trimn50 trimn49 trimn48 trimn47 trimn46 trimn45 trimn44

@@ -12,14 +12,14 @@ module tb_tops;
     logic         rst_n = 1'b0;
     logic [14:0]  d = '0;
     logic [15:1]  c = '0;
-    logic [196:0] convert_out;
-    logic [213:0] calibrate_out;
+    logic [211:0] convert_out;
+    logic [228:0] calibrate_out;
     int           seed = 3;
     int           unknown_samples = 0;
 
     convert_top convert (
         .din   ({c, d, rst_n, clk}),
-        .dout6 (convert_out[196:192]),
+        .dout6 (convert_out[211:192]),
         .dout5 (convert_out[191:160]),
         .dout4 (convert_out[159:128]),
         .dout3 (convert_out[127:96]),
@@ -31,7 +31,8 @@ module tb_tops;
     calibrate_top calibrate (
         .din   ({c, d, rst_n, clk}),
         .strobe (strobe),
-        .dout6 (calibrate_out[213:192]),
+        .dout7 (calibrate_out[228:224]),
+        .dout6 (calibrate_out[223:192]),
         .dout5 (calibrate_out[191:160]),
         .dout4 (calibrate_out[159:128]),
         .dout3 (calibrate_out[127:96]),

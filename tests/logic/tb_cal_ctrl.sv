@@ -25,6 +25,7 @@ module tb_cal_ctrl;
     logic [89:0] trim;
     logic [89:0] trim_n;
     logic [15:1] sel;
+    logic [15:1] vs_en;
     logic        cal;
     logic        done;
 
@@ -44,6 +45,7 @@ module tb_cal_ctrl;
         .trim  (trim),
         .trim_n(trim_n),
         .sel   (sel),
+        .vs_en (vs_en),
         .cal   (cal),
         .done  (done)
     );
@@ -116,11 +118,17 @@ module tb_cal_ctrl;
         if (counting)
             #1 unknown_seen = unknown_seen | outputs_unknown();
 
-    // The complement outputs follow trim after every edge
+    // The complement outputs follow trim, and each VS switch is enabled unless another
+    // comparator calibrates, after every edge
     int complement_errors = 0;
+    int vs_en_errors = 0;
     always @(clk)
-        #1 if (counting && trim_n !== ~trim)
-            complement_errors++;
+        #1 if (counting) begin
+            if (trim_n !== ~trim)
+                complement_errors++;
+            if (vs_en !== (sel | {15{~cal}}))
+                vs_en_errors++;
+        end
 
     // Checks
 
@@ -345,6 +353,8 @@ module tb_cal_ctrl;
         run_case("reset right after sel", START_EDGE);
 
         $display("cases finished, %0d cycles in all", total_cycles);
+        if (vs_en_errors > 0)
+            fail($sformatf("vs_en does not follow cal and sel at %0d edges", vs_en_errors));
         if (complement_errors > 0)
             fail($sformatf("trim_n is not the complement of trim at %0d edges", complement_errors));
         $display("total failures %0d", failures);

@@ -16,7 +16,7 @@ successive-approximation controller in SystemVerilog sets them after each reset 
  CLK --> [clkgen] PH1 PH1E PH2 LAT    [latch k + SR hold] --> C[k] --> [outreg] --> D[k-1]
                                                      |
  RST_N --> [cal_ctrl, CLK falling] <--- C[15:1] -----+
-             | TRIM[89:0], TRIM_N[89:0], SEL[15:1], CAL, DONE
+             | TRIM[89:0], TRIM_N[89:0], SEL[15:1], VS_EN[15:1], CAL, DONE
              +--> bank and sampler
 ```
 
@@ -56,15 +56,16 @@ The macro is the subcircuit `bhiroq` in cells/bhiroq.sp.
 | D0 to D14 | out | thermometer word, D(k-1) high when AIN is above level k |
 | DONE | out | high once calibration has finished |
 | VDD, VSS | supply | 1.14 to 1.32 V, each rail through at most 0.5 ohm |
-| TRIM0 to TRIM89, TRIMN0 to TRIMN89, SEL1 to SEL15, CAL, CTLDONE | in | outputs of the calibration controller; TRIMN is the complement of TRIM |
+| TRIM0 to TRIM89, TRIMN0 to TRIMN89, SEL1 to SEL15, VSEN1 to VSEN15, CAL, CTLDONE | in | outputs of the calibration controller; TRIMN is the complement of TRIM, VSEN(k) enables comparator k's VS switch and is low while another comparator calibrates |
 | C1 to C15 | out | latch decisions, read by the calibration controller |
 
 The controller (rtl/cal_ctrl.sv) belongs to the macro. In the transistor view it runs in
 ngspice's d_cosim outside the subcircuit, so its outputs and the latch decisions that it reads
-appear as pins. SEL, CAL and CTLDONE enter the analog side through kit gates. The trim register
-gives every bit in both polarities (TRIM and TRIMN), which drive the gates of each slice's
-select switches directly, so the bank holds no static inverters: in the transistor converter
-every device costs simulation time whether it switches or not.
+appear as pins. CAL and CTLDONE enter the analog side through kit buffers and SEL(k) through
+the mux's NAND. The trim register gives every bit in both polarities (TRIM and TRIMN), which
+drive the gates of each slice's select switches directly, and VSEN(k) enters slice k's own VS
+switch driver, so the bank holds no static gates: in the transistor converter every device
+costs simulation time whether it switches or not.
 
 ## Timing
 

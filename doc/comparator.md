@@ -15,7 +15,8 @@ is coupled onto the gates of a p-input regenerative latch, whose set-reset hold 
 | TDN, TUP | in | neighbouring taps, the trim rails in PH2 |
 | B0 to B4 | in | binary trim units 1, 2, 4, 8 and 16 (set: TUP in PH2, clear: TDN) |
 | B5 | in | half-step unit (set: TUP in PH2, clear: TK) |
-| CAL, SEL | in | with CAL high and SEL low the Cin plate floats in PH1, so another comparator can calibrate |
+| BN0 to BN5 | in | complements of B0 to B5, from the controller's trim register |
+| VSEN | in | VS switch enable; low, the Cin plate floats in PH1, so another comparator can calibrate |
 | PH1, PH1B | in | trim plates onto TK |
 | PH1E, PH1EB | in | access switch and its dummies, VS switch (through one gate), latch input hold |
 | PH2, PH2B | in | Cin plate onto TK, trim rails onto TUP and TDN |

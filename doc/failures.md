@@ -264,15 +264,20 @@ operation, so the schematic now models its junction to the deep n-well as its ze
 capacitance (84 fF for 14 by 8 um, from the kit's 0.97 fF/um2 and 0.44 fF/um), and the
 drawn bank's extraction will bring the real junction back.
 
-## Calibration stopped at typical, sample 1 (open)
+## Calibration stopped at typical, sample 1
 
 In the CI run of 2026-12-23 (commit 7402d75) `calibrate` at typical with mismatch sample 1
 stopped at 549 ns, cycle 137, in the calibration of comparator 10, with "timestep too small"
-and no cause named; the other eight samples ran through. That sample printed no levels, so the
-rows that read it (thr_err, dnl, missing_codes, cal_cycles) fail at typical and stay in
-signoff/pending. Cause not found. Suspects are the comparators that are parked during another
-one's calibration, whose input-capacitor plates float in PH1 in this design, and the trim
-plates, which ngspice named as singular nodes during power-up.
+after ngspice named a singular matrix at an internal node of output flip-flop 9; the other
+eight samples ran through. The stop repeated at the same time point when run again. After the
+trim register gained its complement outputs, sample 2 stopped the same way at 305 ns, naming
+the output of a slice's park gate, and it stopped at the same 305 ns with the sparse solver in
+place of KLU, so the solver is not the cause. A run that saved every node up to the stop showed
+the decisions and supplies in range and no runaway before the step collapsed; which node lost
+its DC path was not traced. Fix: the converter benches (calibrate, convert, conv_vs_cal) shunt
+every node to ground with 1e12 ohm (`.option rshunt`), 1 pA at 1 V, far below the junction
+leakage of any node, and both samples then ran through (typical, calibrate, schematic:
+sample 1 before the change 18.3 mV thr_err, sample 2 after it 18.3 mV).
 
 ## Calibration misses its threshold in conversion (open)
 

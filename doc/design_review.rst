@@ -123,8 +123,9 @@ finding was measured and fixed in the plan. The test or run that covers it is na
        bootstrapped input switch and faster reset loops bring VS within 0.3 mV of its source
        at the sample.
      - ``make conversion-vs-calibration`` (bench ``conv_vs_cal``) prints both thresholds of
-       every level and their difference at every corner; its first run did not finish
-       (signoff/pending). The ``comparator`` bench's TK-kick case; ``thr_err`` at every
+       every level and their difference at every corner: up to 18.1 mV at typical,
+       27.4 mV at slow and 12.0 mV at fast against 1.5 mV (run of 2026-12-23, commit
+       341365b, schematic, doc/conversion_vs_calibration.md; open). The ``comparator`` bench's TK-kick case; ``thr_err`` at every
        corner (18.3 to 27.5 mV in the CI run of 2026-12-23, open).
    * - F2
      - Letting all 15 plates follow VS in calibration pulled tap k by up to 11 mV at typical.

@@ -89,6 +89,13 @@ drawn and no behavioural model exists yet.
 
 ### Converter
 
+Latest CI run, 2026-12-23, clean clone of commit 97bdae3 (schematic): SIGNOFF FAIL only because
+dnl, missing_codes and cal_cycles were not on signoff/pending, where they now stand; three of
+the nine calibrate samples stopped with "timestep too small" (doc/failures.md). convert gave
+16 codes at every corner and 4.31 mW at typical; thr_err 17.2 to 40.2 mV in the six samples
+that ran; seconds of CPU a cycle 5.6 to 7.4; CI wall time 3,539 s (59 min) on 8 cores. The
+table below is from the earlier run.
+
 From the CI run of 2026-12-23 on a clean clone of commit 7402d75 (`.ci/run`, which runs
 `signoff run signoff/bhiroq.toml`). Mismatch rows ran three fixed-seed samples a corner.
 
@@ -193,7 +200,7 @@ Other targets:
 |---|---|---|
 | `make calibrate` | the calibrate bench at typical without mismatch: untrimmed levels, calibration, calibrated levels | 25 to 45 min (about 43 min of CPU a sample in the CI run, with other runs beside it) |
 | `make startup`, `make stability`, `make noise` | one comparator bench at the typical corner | under 1 min each |
-| `make conversion-vs-calibration` | every level's threshold in conversion and in the calibration configuration at every corner, written to doc/conversion_vs_calibration.md | not yet timed: its first run did not finish |
+| `make conversion-vs-calibration` | every level's threshold in conversion and in the calibration configuration at every corner, written to doc/conversion_vs_calibration.md | about 30 min: the three corners side by side, with five other simulations running (2026-12-23) |
 | `make blocks` | the block benches of clkgen, comparator, sampler, output register, supply step and power split at slow, typical and fast | not timed as a whole; one to five minutes a bench and corner |
 | `make logic-bench` | the controller's self-checking bench in Icarus | seconds |
 | `make pytest` | the measurement code's tests | seconds |

@@ -300,3 +300,14 @@ switches to TK at half width took clkgen from 1.83 to 1.62 mW and the total to 4
 startup at slow, -20 C rose from 0.76 to 1.39 mV against its 1.0 mV limit, so the widths stay.
 The row stays in signoff/pending.
 
+## Calibration samples stop with a singular matrix (open)
+
+In the CI run of 2026-12-23 on commit 97bdae3, calibrate stopped with "timestep too small" at
+typical samples 1 and 3 (445 and 297 ns) and at slow sample 1 (5.5 ns, during the supply
+ramp), each after ngspice named a singular matrix, mostly an internal node of an output
+flip-flop. The slow stop repeats in 16 s of CPU. Tried on it (not committed): without the node
+shunt, with gmin 1e-10, with gear, and with the sparse solver in place of KLU it still stops
+near 5.5 to 6.3 ns; with the maximum step at 200 ps in place of 400 ps it ran past that point
+in the 45 s it was given. Cause not found; dnl, missing_codes and cal_cycles stay in
+signoff/pending.
+

@@ -196,9 +196,9 @@ abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dco
 * the time points (doc/failures.md); keep the analog default.
 .option xtrtol=7
 .option klu
-* 1 pA at 1 V from every node to ground, far below the junction leakage of any node here. Without
-* it two mismatch samples stopped with "timestep too small" on a singular matrix, with the
-* sparse solver as with KLU (doc/failures.md).
+* 1 pA at 1 V from every node to ground, far below the junction leakage of any node here. It
+* carried two mismatch samples through that had stopped with "timestep too small" on a singular
+* matrix, with the sparse solver as with KLU; three other samples still stop (doc/failures.md).
 .option rshunt=1e12
 
 .control

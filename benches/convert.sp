@@ -185,9 +185,9 @@ abridge_outn [dvsen1 dvsen2 dvsen3 dvsen4 dvsen5 dvsen6 dvsen7 dvsen8 dvsen9 dvs
 * the time points (doc/failures.md); keep the analog default.
 .option xtrtol=7
 .option klu
-* 1 pA at 1 V from every node to ground, far below the junction leakage of any node here. Without
-* it two mismatch samples stopped with "timestep too small" on a singular matrix, with the
-* sparse solver as with KLU (doc/failures.md).
+* 1 pA at 1 V from every node to ground, far below the junction leakage of any node here. It
+* carried two mismatch samples through that had stopped with "timestep too small" on a singular
+* matrix, with the sparse solver as with KLU; three other samples still stop (doc/failures.md).
 .option rshunt=1e12
 
 .control

@@ -13,11 +13,12 @@ Bhiroq calibration: pre-trim levels, start-up calibration, calibrated levels
 .param trelease=9n
 
 * supply through 0.5 ohm of package and grid in VDD and again in VSS, the largest supply
-* impedance that the datasheet allows (review case C1). It ramps up in 8 ns, because a 2 ns
-* ramp stopped slow mismatch samples with "timestep too small" during the ramp, and the
-* transient starts from zero, because the operating point of a bank of latches does not
-* converge reliably
-vvdd vdd0 0 pwl(0 0 8n {vdd})
+* impedance that the datasheet allows (review case C1). The transient starts from the
+* operating point at full supply with the reset held: a start from zero with the supply
+* ramping took every latch and flip-flop through mid-rail at once at 0.6 to 0.8 V, where
+* ngspice stopped with "timestep too small" (slow, sample 1, doc/failures.md). Power-up from
+* zero is the startup bench's.
+vvdd vdd0 0 {vdd}
 rvdd vdd0 vsupply 0.5
 rvss vssm 0 0.5
 
@@ -196,13 +197,18 @@ abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dco
 * the time points (doc/failures.md); keep the analog default.
 .option xtrtol=7
 .option klu
+* no printout of the operating point that starts the transient
+.option noinit
 * 1 pA at 1 V from every node to ground, far below the junction leakage of any node here. It
 * carried two mismatch samples through that had stopped with "timestep too small" on a singular
 * matrix, with the sparse solver as with KLU; three other samples still stop (doc/failures.md).
 .option rshunt=1e12
 
 .control
-tran 400p 1004n uic
+* Steps of at most 200 ps. With 400 ps, typical mismatch sample 3 accepted a step across an
+* output flip-flop's regeneration that left one of its internal nodes 0.25 V below ground,
+* and ngspice found no next step (doc/failures.md).
+tran 200p 1004n
 shell python3 $ROOT/bhiroq/cpu_time.py
 * calibration counts from the controller's own reset release
 meas tran t_release when v(ctlrst)=v(half) rise=1

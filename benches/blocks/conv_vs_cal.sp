@@ -12,7 +12,9 @@ Bhiroq threshold in conversion against the calibration configuration
 .param trelease=9n
 
 * supply through 0.5 ohm in VDD and again in VSS
-vvdd vdd0 0 pwl(0 0 8n {vdd})
+* the transient starts from the operating point at full supply with the reset held, as in
+* the calibrate bench
+vvdd vdd0 0 {vdd}
 rvdd vdd0 vsupply 0.5
 rvss vssm 0 0.5
 
@@ -147,13 +149,18 @@ abridge_code [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dco
 * keep the analog truncation tolerance beside d_cosim (see calibrate)
 .option xtrtol=7
 .option klu
+* no printout of the operating point that starts the transient
+.option noinit
 * 1 pA at 1 V from every node to ground, far below the junction leakage of any node here. It
 * carried two mismatch samples through that had stopped with "timestep too small" on a singular
 * matrix, with the sparse solver as with KLU; three other samples still stop (doc/failures.md).
 .option rshunt=1e12
 
 .control
-tran 400p 1064n uic
+* Steps of at most 200 ps. With 400 ps, typical mismatch sample 3 accepted a step across an
+* output flip-flop's regeneration that left one of its internal nodes 0.25 V below ground,
+* and ngspice found no next step (doc/failures.md).
+tran 200p 1064n
 meas tran refl_pin avg v(refl) from=20n to=1060n
 meas tran refh_pin avg v(refh) from=20n to=1060n
 .endc

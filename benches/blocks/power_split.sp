@@ -5,12 +5,14 @@ Bhiroq supply power of each block while converting
 * The converter core's blocks at the top level, each on its own supply branch, so that the
 * current of each block is that of its 0 V source. Conversion only: trim code 10000 (both
 * polarities), CAL and SEL low, every VSEN high, a ramp over the input range across 24 cycles,
-* power over cycles 4 to 24.
+* power over cycles 4 to 24, and the phase timing with these loads in cycle 20.
 .param tclk=4n
 .param trelease=9n
 
 * supply through 0.5 ohm in VDD and again in VSS, then one branch a block
-vvdd vdd0 0 pwl(0 0 8n {vdd})
+* the transient starts from the operating point at full supply with the reset held, as in
+* the calibrate bench
+vvdd vdd0 0 {vdd}
 rvdd vdd0 vsupply 0.5
 rvss vssm 0 0.5
 vlogic vsupply vdd_logic 0
@@ -80,10 +82,13 @@ cd14 d14 0 10f
 cdone done 0 10f
 
 .save i(vlogic) i(vsampler) i(vclkgen) i(vbank) i(voutreg) i(vvdd) v(vsupply)
+.save v(clk) v(ph1e) v(ph1eb) v(ph1) v(ph1b) v(ph2) v(ph2b) v(lat)
 .option klu
+* no printout of the operating point that starts the transient
+.option noinit
 
 .control
-tran 400p 96n uic
+tran 400p 96n
 meas tran logic_ma avg i(vlogic) from=16n to=96n
 meas tran sampler_ma avg i(vsampler) from=16n to=96n
 meas tran clkgen_ma avg i(vclkgen) from=16n to=96n
@@ -98,5 +103,62 @@ let bank_mw = bank_ma * supply_v * 1e3
 let outreg_mw = outreg_ma * supply_v * 1e3
 let total_mw = -supply_ma * supply_v * 1e3
 print logic_mw sampler_mw clkgen_mw bank_mw outreg_mw total_mw
+
+* Phase timing with the real bank, sampler and output register as the loads, at the bank's
+* pins, in the cycle whose clock rises at 80 ns (mid-swing crossings, 10-90% edges)
+let half = 0.5 * supply_v
+let low = 0.1 * supply_v
+let high = 0.9 * supply_v
+let failures = 0
+foreach name t_clk_rise t_clk_fall t_ph2_fall t_ph1e_rise t_ph1_rise t_ph1e_fall t_ph1_fall t_ph2_rise t_lat_rise t_lat_fall
+  let $name = -1
+end
+meas tran t_clk_rise when v(clk)=$&half rise=1 td=79.5n
+meas tran t_clk_fall when v(clk)=$&half fall=1 td=79.5n
+meas tran t_ph2_fall when v(ph2)=$&half fall=1 td=79.5n
+meas tran t_ph1e_rise when v(ph1e)=$&half rise=1 td=79.5n
+meas tran t_ph1_rise when v(ph1)=$&half rise=1 td=79.5n
+meas tran t_ph1e_fall when v(ph1e)=$&half fall=1 td=81.5n
+meas tran t_ph1_fall when v(ph1)=$&half fall=1 td=81.5n
+meas tran t_ph2_rise when v(ph2)=$&half rise=1 td=81.5n
+meas tran t_lat_rise when v(lat)=$&half rise=1 td=83.5n
+meas tran t_lat_fall when v(lat)=$&half fall=1 td=83.5n
+foreach name t_clk_rise t_clk_fall t_ph2_fall t_ph1e_rise t_ph1_rise t_ph1e_fall t_ph1_fall t_ph2_rise t_lat_rise t_lat_fall
+  let value = $name
+  if value < 0
+    echo error: missed event $name
+    let failures = failures + 1
+  end
+end
+let edge_max_ps = 0
+foreach name lat ph1e ph1eb ph1 ph1b ph2 ph2b
+  let edge_rise_$name = -1
+  let edge_fall_$name = -1
+  meas tran edge_rise_$name trig v($name) val=$&low rise=1 td=79.5n targ v($name) val=$&high rise=1 td=79.5n
+  meas tran edge_fall_$name trig v($name) val=$&high fall=1 td=79.5n targ v($name) val=$&low fall=1 td=79.5n
+  let value_rise = edge_rise_$name * 1e12
+  let value_fall = edge_fall_$name * 1e12
+  if value_rise < 0
+    echo error: missed rising edge of $name
+    let failures = failures + 1
+  end
+  if value_fall < 0
+    echo error: missed falling edge of $name
+    let failures = failures + 1
+  end
+  compose edge_high values $&edge_max_ps $&value_rise $&value_fall
+  let edge_max_ps = vecmax(edge_high)
+end
+let ph1_ns = (t_ph1e_fall - t_ph1_rise) * 1e9
+let ph2_ns = (t_lat_rise - t_ph2_rise) * 1e9
+let lat_ns = (t_lat_fall - t_lat_rise) * 1e9
+let sample_delay_ns = (t_ph1e_fall - t_clk_fall) * 1e9
+let ph1e_lead_ps = (t_ph1_fall - t_ph1e_fall) * 1e12
+let nonoverlap_rise_ps = (t_ph1e_rise - t_ph2_fall) * 1e12
+let nonoverlap_rise_ph1_ps = (t_ph1_rise - t_ph2_fall) * 1e12
+let nonoverlap_fall_ps = (t_ph2_rise - t_ph1_fall) * 1e12
+print ph1_ns ph2_ns lat_ns sample_delay_ns ph1e_lead_ps
+print nonoverlap_rise_ps nonoverlap_rise_ph1_ps nonoverlap_fall_ps edge_max_ps
+print failures
 .endc
 .end

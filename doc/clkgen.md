@@ -133,7 +133,24 @@ The block misses some targets at the slow corner, and the power budget everywher
   from the inverted clock would take the threshold out of the timing.
 - The bench's phase loads are the estimates made before the comparator's redesign (20 fF a
   slice on PH1E and PH1EB, 17 fF on PH1, PH1B, PH2 and PH2B). The slices that came out have
-  about 40 um of gate a polarity on PH1 and on PH2, so the real loads are larger and the edges,
-  non-overlaps and power with the real bank are worse than this table. The converter benches
-  run clkgen with the real bank, but no bench prints its timing there yet.
+  about 40 um of gate a polarity on PH1 and on PH2. `power_split` runs clkgen with the real
+  bank, sampler and output register (no column wire resistance) and prints the timing at the
+  bank's pins in its 20th cycle (`signoff sim signoff/bhiroq.toml power_split --corner slow`
+  and `--corner typical`, schematic, 2026-12-23, commit f6951be):
+
+  | figure | slow | typical | target |
+  |---|---|---|---|
+  | PH2 off to PH1E on (nonoverlap_rise_ps) | 55 ps | 37 ps | 100 ps or less |
+  | PH2 off to PH1 on (nonoverlap_rise_ph1_ps) | 136 ps | 96 ps | 100 ps or less |
+  | PH1 off to PH2 on (nonoverlap_fall_ps) | 95 ps | 69 ps | 100 ps or less |
+  | PH1 falls after PH1E (ph1e_lead_ps) | 124 ps | 87 ps | 30 to 70 ps |
+  | LAT high (lat_ns) | 1.24 ns | 0.96 ns | 0.8 to 1.2 ns |
+  | sample after CLK falls (sample_delay_ns) | 0.89 ns | 0.67 ns | - |
+  | slowest 10-90% edge (edge_max_ps) | 278 ps | 227 ps | - |
+  | clkgen supply power (clkgen_mw) | 1.55 mW | 1.83 mW | 0.8 mW at typical |
+
+  With the real loads PH1 rises 136 ps after PH2 falls at slow, PH1E leads PH1 by 124 ps at
+  slow and 87 ps at typical, and LAT is 1.24 ns at slow: these miss their targets
+  (signoff/pending, clkgen-timing-slow). The sample phase and its driver carry the largest
+  load, so both gaps come from PH1's slower edges.
 - PH2L and PH2LB reach every slice, but the present comparator does not use them.

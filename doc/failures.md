@@ -257,6 +257,8 @@ cause, and the diode was kept. With the supply ramped over 8 ns all three slow s
 through the ramp and the reset release at 9 ns (working run cut at 40 ns, ten cycles). Fix: the
 converter benches ramp the supply over 8 ns. The exact node was not isolated; a real supply
 ramps over microseconds.
+The 8 ns ramp later stopped slow sample 1 in the same way at 5.5 ns, and the benches now start
+from the operating point at full supply ("Calibration samples stop with a singular matrix").
 
 The next CI run (commit 7c9e7d5) then stopped `convert` at slow at 337 ns, in calibration, with
 "timestep too small" on the same isolated-well diode. The well stays reverse biased in
@@ -300,14 +302,42 @@ switches to TK at half width took clkgen from 1.83 to 1.62 mW and the total to 4
 startup at slow, -20 C rose from 0.76 to 1.39 mV against its 1.0 mV limit, so the widths stay.
 The row stays in signoff/pending.
 
-## Calibration samples stop with a singular matrix (open)
+## Calibration samples stop with a singular matrix
 
 In the CI run of 2026-12-23 on commit 97bdae3, calibrate stopped with "timestep too small" at
 typical samples 1 and 3 (445 and 297 ns) and at slow sample 1 (5.5 ns, during the supply
 ramp), each after ngspice named a singular matrix, mostly an internal node of an output
-flip-flop. The slow stop repeats in 16 s of CPU. Tried on it (not committed): without the node
-shunt, with gmin 1e-10, with gear, and with the sparse solver in place of KLU it still stops
-near 5.5 to 6.3 ns; with the maximum step at 200 ps in place of 400 ps it ran past that point
-in the 45 s it was given. Cause not found; dnl, missing_codes and cal_cycles stay in
-signoff/pending.
+flip-flop. Tried first on the slow stop (not committed): without the node shunt, with gmin
+1e-10, with Gear and with the sparse solver in place of KLU it still stopped near 5.5 to 6.3 ns.
+
+Slow, sample 1. A copy of the CI deck that saved every node up to the stop showed the supply
+at 0.78 V of its 8 ns ramp, CLK and the bridges of the controller's outputs already at
+1.14 V, the clkgen phases between 0.1 and 0.55 V, and the latches of all fifteen slices moving
+by 0.17 V in the last accepted step of 128 ps; from there ngspice found no step that converged,
+down to 5e-22 s. No digital event fell near the stop: the Schmitt stages, the bridges and the
+controller's outputs held their levels (a Schmitt stage without its zero-width transition,
+in_low 0.45 VDD and in_high 0.55 VDD, stopped at the same 5.502 ns). Cause: the bench started
+from zero with the supply ramping, so every latch and flip-flop passed mid-rail at once at a
+low supply while its stimuli sat at full swing, a state where ngspice's Newton iteration lost
+its way; no calibrate or convert row needs that state, and power-up from zero is the startup
+bench's. Fix: the converter benches (calibrate, convert, conv_vs_cal, power_split) start from
+the operating point at full supply with the reset held, which ngspice reaches by gmin
+stepping, and no longer ramp the supply. Runs cut to 12 and 40 ns then ran through the reset
+release at 9 ns into the controller's bisection at slow sample 1, and cut to 40 ns at typical
+and fast sample 1; the whole slow calibrate ran through in all three samples (2026-12-23,
+`signoff sim ... calibrate --corner slow --samples 3`, schematic).
+
+Typical, sample 3. With the new start it stopped at the same 296.82 ns, 0.82 ns after a rising
+clock edge, so this stop does not come from the start. A copy that saved every node from
+294 ns showed that ngspice had accepted a 93 ps step across the regeneration of output
+flip-flop 4's master latch, whose D input (C5) had just fallen: in that one step an internal
+node of the kit flip-flop went from 0.00 to -0.25 V and another from 1.22 to 0.27 V, and from
+there no step size converged. With the step capped at 200 ps in place of 400 ps, which changes
+the step sequence, and also with Gear integration, the same sample ran past 310 ns. Fix: the
+converter benches (calibrate, convert, conv_vs_cal) cap the step at 200 ps; Gear had cost
+1.5 times the CPU. Typical sample 1's stop at 445 ns did not recur with the new start.
+RESULTS_OF_VERIFICATION
+
+The cap changes the steps that ngspice takes at a kit flip-flop; it is no proof that no other
+sample or corner can stop, and the CI run of every sample and corner is the check.
 

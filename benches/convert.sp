@@ -186,11 +186,6 @@ abridge_outn [dvsen1 dvsen2 dvsen3 dvsen4 dvsen5 dvsen6 dvsen7 dvsen8 dvsen9 dvs
 * the time points (doc/failures.md); keep the analog default.
 .option xtrtol=7
 .option klu
-* Trapezoidal integration damped a little (xmu 0.4 in place of 0.5). Undamped, typical mismatch
-* sample 3 accepted a step across an output flip-flop's regeneration that left one of its
-* internal nodes 0.25 V below ground, and no next step converged; 200 ps steps only moved
-* the stop, and Gear cost a third more CPU (doc/failures.md).
-.option xmu=0.4
 * no printout of the operating point that starts the transient
 .option noinit
 * 1 pA at 1 V from every node to ground, far below the junction leakage of any node here. It

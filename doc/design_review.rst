@@ -159,9 +159,11 @@ finding was measured and fixed in the plan. The test or run that covers it is na
      - A p-input latch fed through MIM coupling, which resolves a 1 mV step in 0.72 ns at
        slow, inside LAT but later than the 0.5 ns aimed at (open), and a Schmitt stage before
        every bridge that reads a latch or flip-flop output.
-     - Bench ``latch_resolve`` at slow (0.72 ns); in the CI run of 2026-12-23 ``calibrate``
-       ran through at slow in every sample, but typical sample 1 stopped in calibration, cause
-       not found (doc/failures.md).
+     - Bench ``latch_resolve`` at slow (0.72 ns). The stop of slow sample 1 during the supply
+       ramp (CI run of 2026-12-23, commit 97bdae3) is gone since the converter benches start
+       from the operating point, and every slow sample runs through; typical sample 3 still
+       stops in mid-run with a singular matrix, cause not found (doc/failures.md, runs of
+       2026-12-23, schematic).
    * - F6
      - clkgen took 1.10 mW at typical against a 0.4 mW budget that the phase loads alone
        exceed.

@@ -167,6 +167,9 @@ give every figure and how it was measured.
 | worst non-overlap (`clkgen_timing`) | 134 ps | 99 ps | 72 ps | 100 ps or less | missed at slow |
 | PH1E against PH1EB at the far end (`clkgen_timing`) | 8.3 ps | 5.1 ps | 4.8 ps | 10 ps or less | met |
 | clkgen supply power, estimated loads (`clkgen_timing`) | 1.35 mW | 1.54 mW | 2.02 mW | 0.8 mW at typical | missed |
+| worst non-overlap, real bank as the load (`power_split`, commit f6951be) | 136 ps | 96 ps | not run | 100 ps or less | missed at slow |
+| PH1 falls after PH1E, real bank (`power_split`) | 124 ps | 87 ps | not run | 30 to 70 ps | missed |
+| LAT high, real bank (`power_split`) | 1.24 ns | 0.96 ns | not run | 0.8 to 1.2 ns | missed at slow |
 | FG spread over VS 0.3 to 0.9 V at the sample (`slice_memory`) | 0.30 mV | | | 0.2 mV | missed |
 | threshold move with the previous decision (`slice_memory`) | 0.06 mV | | | 1.0 mV | met |
 | threshold against the tap, code 10000 (`comparator`) | -10.4 mV | -11.4 mV | -17.0 mV | within 30 mV | met |

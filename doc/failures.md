@@ -302,7 +302,7 @@ switches to TK at half width took clkgen from 1.83 to 1.62 mW and the total to 4
 startup at slow, -20 C rose from 0.76 to 1.39 mV against its 1.0 mV limit, so the widths stay.
 The row stays in signoff/pending.
 
-## Calibration samples stop with a singular matrix
+## Calibration stopped during the supply ramp at slow
 
 In the CI run of 2026-12-23 on commit 97bdae3, calibrate stopped with "timestep too small" at
 typical samples 1 and 3 (445 and 297 ns) and at slow sample 1 (5.5 ns, during the supply
@@ -310,34 +310,55 @@ ramp), each after ngspice named a singular matrix, mostly an internal node of an
 flip-flop. Tried first on the slow stop (not committed): without the node shunt, with gmin
 1e-10, with Gear and with the sparse solver in place of KLU it still stopped near 5.5 to 6.3 ns.
 
-Slow, sample 1. A copy of the CI deck that saved every node up to the stop showed the supply
-at 0.78 V of its 8 ns ramp, CLK and the bridges of the controller's outputs already at
-1.14 V, the clkgen phases between 0.1 and 0.55 V, and the latches of all fifteen slices moving
-by 0.17 V in the last accepted step of 128 ps; from there ngspice found no step that converged,
-down to 5e-22 s. No digital event fell near the stop: the Schmitt stages, the bridges and the
+The slow stop. A copy of the CI deck that saved every node up to the stop showed the supply at
+0.78 V of its 8 ns ramp, CLK and the bridges of the controller's outputs already at 1.14 V, the
+clkgen phases between 0.1 and 0.55 V, and the latches of all fifteen slices moving by 0.17 V in
+the last accepted step of 128 ps; from there ngspice found no step that converged, down to
+5e-22 s. No digital event fell near the stop: the Schmitt stages, the bridges and the
 controller's outputs held their levels (a Schmitt stage without its zero-width transition,
-in_low 0.45 VDD and in_high 0.55 VDD, stopped at the same 5.502 ns). Cause: the bench started
-from zero with the supply ramping, so every latch and flip-flop passed mid-rail at once at a
-low supply while its stimuli sat at full swing, a state where ngspice's Newton iteration lost
-its way; no calibrate or convert row needs that state, and power-up from zero is the startup
-bench's. Fix: the converter benches (calibrate, convert, conv_vs_cal, power_split) start from
-the operating point at full supply with the reset held, which ngspice reaches by gmin
-stepping, and no longer ramp the supply. Runs cut to 12 and 40 ns then ran through the reset
-release at 9 ns into the controller's bisection at slow sample 1, and cut to 40 ns at typical
-and fast sample 1; the whole slow calibrate ran through in all three samples (2026-12-23,
-`signoff sim ... calibrate --corner slow --samples 3`, schematic).
+in_low 0.45 VDD and in_high 0.55 VDD, stopped at the same 5.502 ns). Cause, as far as these
+runs show: the bench started from zero with the supply ramping, so every latch and flip-flop
+passed mid-rail at once at a low supply while its stimuli sat at full swing, a state where
+ngspice's Newton iteration lost its way; no calibrate or convert row needs that state, and
+power-up from zero is the startup bench's. Fix: the converter benches (calibrate, convert,
+conv_vs_cal, power_split) start from the operating point at full supply with the reset held,
+which ngspice reaches by gmin stepping, and no longer ramp the supply. Runs cut to 12 and 40 ns
+then ran through the reset release at 9 ns into the controller's bisection at slow sample 1,
+and cut to 40 ns at typical and fast sample 1; the whole slow calibrate then ran through in all
+three samples (2026-12-23, `signoff sim ... calibrate --corner slow --samples 3`, schematic).
 
-Typical, sample 3. With the new start it stopped at the same 296.82 ns, 0.82 ns after a rising
-clock edge, so this stop does not come from the start. A copy that saved every node from
-294 ns showed that ngspice had accepted a 93 ps step across the regeneration of output
-flip-flop 4's master latch, whose D input (C5) had just fallen: in that one step an internal
-node of the kit flip-flop went from 0.00 to -0.25 V and another from 1.22 to 0.27 V, and from
-there no step size converged. With the step capped at 200 ps in place of 400 ps, which changes
-the step sequence, and also with Gear integration, the same sample ran past 310 ns. Fix: the
-converter benches (calibrate, convert, conv_vs_cal) cap the step at 200 ps; Gear had cost
-1.5 times the CPU. Typical sample 1's stop at 445 ns did not recur with the new start.
-RESULTS_OF_VERIFICATION
+## Calibration stops in mid-run with a singular matrix (open)
 
-The cap changes the steps that ngspice takes at a kit flip-flop; it is no proof that no other
-sample or corner can stop, and the CI run of every sample and corner is the check.
+The two typical stops of the same CI run (samples 1 and 3, at 445 and 297 ns) came in the
+calibration. With the operating-point start (previous entry) typical sample 1 ran through,
+and sample 3 stopped again at the same 296.82 ns, 0.82 ns after a rising clock edge, so this
+stop does not come from the start. A copy that saved every node from 294 ns showed that
+ngspice had accepted a 93 ps step across the regeneration of output flip-flop 4's master
+latch, whose D input (C5) had just fallen: in that one step an internal node of the kit
+flip-flop went from 0.00 to -0.25 V and another from 1.22 to 0.27 V, and from there no step
+size converged, down to 5e-22 s. That node sits between two transistors that are off and
+takes a kick through a gate's capacitance.
+
+Tried on the whole sample (2026-12-23, copies of the run folder and `signoff sim`, schematic):
+
+- Step capped at 200 ps in place of 400 ps: sample 3 then stopped at 360.80 ns, again 0.80 ns
+  after a rising clock edge. Not kept.
+- Gear integration: samples 1 and 3 ran to their ends (worst calibrated error 18.3 and 17.7 mV)
+  at 2,598 and 2,535 s of CPU against 1,819 s for sample 1 undamped side by side, 1.43 times.
+  Not kept: the nine calibrate samples would take CI to about 90 minutes.
+- Trapezoidal rule damped to xmu 0.4 (0.5 is undamped): sample 3 ran to its end at the same
+  CPU a cycle as the undamped rule (7.29 against 7.25 s on sample 1), but a whole `signoff run`,
+  ended after about 25 minutes, had by then stopped typical sample 2 (310.40 ns), slow
+  samples 1 and 2 (396.80 and 564.98 ns) and
+  convert at slow (264.78 ns), where the undamped rule had run through. Not kept.
+
+Sample 1 with and without the damping gave 17.7 and 20.7 mV of worst calibrated error and trim
+codes that differ by up to two steps: the searches decide within a fraction of a millivolt of
+each threshold, so any change of the steps that ngspice takes can flip a decision (the
+bisection step is 7.0 mV before trimming and 2.3 mV after). Every stop in mid-run so far fell
+0.8 to 1.0 ns after a rising clock edge or, once, 0.4 ns after a falling one, where the
+controller's outputs or the latch decisions switch; the cause is not found. The converter
+benches keep the undamped rule with 400 ps steps, each stop is deterministic for a given deck,
+and the rows that a stopped sample leaves without a value stay in signoff/pending.
+
 

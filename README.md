@@ -89,65 +89,66 @@ drawn and no behavioural model exists yet.
 
 ### Converter
 
-Latest CI run, 2026-12-23, clean clone of commit 97bdae3 (schematic): SIGNOFF FAIL only because
-dnl, missing_codes and cal_cycles were not on signoff/pending, where they now stand; three of
-the nine calibrate samples stopped with "timestep too small" (doc/failures.md). convert gave
-16 codes at every corner and 4.31 mW at typical; thr_err 17.2 to 40.2 mV in the six samples
-that ran; seconds of CPU a cycle 5.6 to 7.4; CI wall time 3,539 s (59 min) on 8 cores. The
-table below is from the earlier run.
-
-From the CI run of 2026-12-23 on a clean clone of commit 7402d75 (`.ci/run`, which runs
-`signoff run signoff/bhiroq.toml`). Mismatch rows ran three fixed-seed samples a corner.
+The converter figures come from `signoff sim signoff/bhiroq.toml calibrate --corner C --samples 3`
+and `signoff sim signoff/bhiroq.toml convert --corner C` at each corner, run on 2026-12-23 on the
+benches of commit 9ed9978 (schematic; the decks of that commit, whose numerics ngspice repeats
+exactly from run to run). The comparator, logic and fault rows are from the CI run of
+2026-12-23 on commit 7402d75; their decks have not changed since. The CI run of this commit is
+given under the table. Mismatch rows ran three fixed-seed samples a corner.
 
 | figure (bench) | typical | slow | fast | limit | state |
 |---|---|---|---|---|---|
-| codes of the 200-cycle ramp in order (`convert`) | 16 | 16 | 16 | 16 | met |
-| supply power at 250 MS/s, ladder excluded (`convert`) | 4.31 mW | 2.96 mW | 8.05 mW | 4.0 mW at typical | unmet |
-| ladder current (`convert`) | 501 uA | 464 uA | 545 uA | reported | - |
-| latest latch decision after the rising edge (`convert`) | 0.59 ns | 1.01 ns | 0.41 ns | - | - |
-| margin from that decision to the output register's capture (`convert`) | 1.41 ns | 0.99 ns | 1.59 ns | - | - |
-| worst threshold error after calibration (`calibrate`) | 20.0 mV | 27.5 mV | 24.9 mV | 9.375 mV | unmet |
-| worst threshold error before calibration (`calibrate`) | 48.2 mV | 42.1 mV | 60.9 mV | reported | - |
-| worst DNL after calibration (`calibrate`) | 0.33 LSB | 0.33 LSB | 0.30 LSB | 0.5 LSB | open: typical sample 1 stopped |
-| missing codes (`calibrate`) | 0 | 0 | 0 | 0 | open: typical sample 1 stopped |
-| cycles from the controller's reset release to DONE (`calibrate`) | 107 | 107 | 107 | 256 | open: typical sample 1 stopped |
+| codes of the 200-cycle ramp in order (`convert`) | 16 | stopped at 289 ns | 16 | 16 | open at slow |
+| supply power at 250 MS/s, ladder excluded (`convert`) | 4.31 mW | stopped | 8.05 mW | 4.0 mW at typical | unmet |
+| ladder current (`convert`) | 501 uA | stopped | 545 uA | reported | - |
+| latest latch decision after the rising edge (`convert`) | 0.70 ns | stopped | 0.37 ns | - | - |
+| margin from that decision to the output register's capture (`convert`) | 1.30 ns | stopped | 1.63 ns | - | - |
+| worst threshold error after calibration (`calibrate`) | 20.7 mV | 27.5 mV | 40.2 mV | 9.375 mV | unmet |
+| worst threshold error before calibration (`calibrate`) | 58.7 mV | 41.5 mV | 59.6 mV | reported | - |
+| worst DNL after calibration (`calibrate`) | 0.27 LSB | 0.33 LSB | 0.75 LSB | 0.5 LSB | unmet at fast, open at typical |
+| missing codes (`calibrate`) | 0 | 0 | 0 | 0 | open: typical sample 3 stopped |
+| cycles from the controller's reset release to DONE (`calibrate`) | 107 | 107 | 107 | 256 | open: typical sample 3 stopped |
 | input-referred comparator noise, worst of -20 and 95 C (`noise`, an estimate from .noise) | 0.85 mV rms | 0.78 mV rms | 0.93 mV rms | 2.0 mV rms | met |
 | phase margin of the reset loop, worst of -20 and 95 C (`stability`) | 89.1 deg | 87.4 deg | 88.5 deg | 45 deg | met |
 | floating gate's error after the first reset phase, worst of -20 and 95 C (`startup`) | 0.004 mV | 0.76 mV | 0.003 mV | 1.0 mV | met |
 | threshold shift from the other slices' current step (`supply_step`, project row) | 0 mV | 0 mV | 0 mV | 1.0 mV | met |
 | logic bench failures and unknown outputs after reset (`logic`, Icarus) | 0 and 0 | - | - | 0 | met |
 | planted faults `early_decision` (logic) and `slow_reset_switch` (access switch 6u typed 0.6u) | both caught | - | - | caught | met |
-| CPU seconds a cycle (`convert`, 323 cycles) | 9.03 s | 8.56 s | 9.44 s | aim 5 s | missed |
-| CPU seconds a cycle (`calibrate`, 251 cycles, worst sample) | 11.0 s (fast, sample 3) | | | - | - |
-| CI wall time on 8 cores (`.ci/run`, the whole run) | 5,666 s (94 min) | | | 90 min | missed |
+| CPU seconds a cycle (`convert`, 323 cycles) | 7.02 s | stopped | 7.28 s | aim 5 s | missed |
+| CPU seconds a cycle (`calibrate`, 251 cycles, worst sample) | 7.79 s | 7.75 s | 8.56 s | - | - |
 
-The DNL, missing-code and cycle figures are those of the samples that ran: at typical, mismatch
-sample 1 stopped with "timestep too small" at 549 ns, in calibration, and printed nothing, so
-those rows are open at typical (doc/failures.md). The calibrated thresholds miss their limit
-because the levels in conversion sit up to about 16 mV from where calibration sees them and
-the untrimmed spread exceeds its budget; signoff/pending gives the figures. The CPU figures are
-ngspice's own CPU time with the other CI runs side by side (eight at a time, and for part of the
-run four lower-priority simulations of this session as well), so they are upper bounds. The CI wall time was measured the same way; alone the run should be
-shorter, but it was not measured alone. The verdict of that run was SIGNOFF FAIL: power,
-missing_codes and cal_cycles were missing from signoff/pending at that commit, and the pending
-list was then set to what the run measured (the same five rows plus the rows of parts not
-built yet). The only later change to a deck that a row reads is KLU in the startup deck,
-rerun at every corner with the same worst figure (0.7565 mV).
+By sample, the calibrated worst threshold error is 20.7 and 20.0 mV at typical (samples 1 and
+2), 24.5, 27.5 and 22.8 mV at slow, and 17.2, 40.2 and 18.6 mV at fast; DNL is 0.21 to 0.33 LSB
+except at fast sample 2 (0.75 LSB). Typical sample 3 of calibrate stopped with "timestep too
+small" at 296.82 ns, in the calibration, and convert at slow at 289.37 ns; both printed no
+value, so those rows are open (doc/failures.md, "Calibration stops in mid-run with a singular
+matrix"). The calibrated thresholds miss their limit because the levels in conversion sit up
+to 18 to 27 mV from where calibration sees them (doc/conversion_vs_calibration.md) and the
+untrimmed spread exceeds its 30 mV budget; signoff/pending gives every open figure. The CPU
+figures are ngspice's own CPU time with five to eleven other simulations beside it on 8 cores,
+so they are upper bounds.
+
+The whole CI ran on 2026-12-23 on a clean clone of commit 9ed9978 (`.ci/run` with an empty HOME
+and shared/ beside it, nothing else running): SIGNOFF OPEN, every failure on signoff/pending,
+117 Python tests passed, both planted faults caught, CI wall time 4,180 s (70 min) on 8 cores.
+In it typical calibrate sample 3 and convert at slow stopped at the same instants as in the runs
+above, and convert gave the same 4.308 mW at typical; its other figures were not compared. The comparator and logic rows of the table were not
+re-read from that run's report.
 
 ### Power by block
 
-From bench `power_split` at typical (schematic, run of 2026-12-23): the core's blocks on their
-own supply branches, converting a ramp over the input range for 20 cycles, without
-calibration.
+From bench `power_split` at typical and slow (`signoff sim signoff/bhiroq.toml power_split
+--corner C`, schematic, 2026-12-23, commit f6951be): the core's blocks on their own supply
+branches, converting a ramp over the input range for 20 cycles, without calibration.
 
-| block | power |
-|---|---|
-| comparator bank (15 slices) | 2.32 mW |
-| clkgen | 1.83 mW |
-| output register | 0.12 mW |
-| sampler | 0.05 mW |
-| controller input buffers | below 1 uW |
-| all | 4.31 mW |
+| block | typical | slow |
+|---|---|---|
+| comparator bank (15 slices) | 2.32 mW | 1.27 mW |
+| clkgen | 1.83 mW | 1.55 mW |
+| output register | 0.12 mW | 0.10 mW |
+| sampler | 0.05 mW | 0.04 mW |
+| controller input buffers | below 1 uW | below 1 uW |
+| all | 4.31 mW | 2.96 mW |
 
 The FG inverters conduct while they auto-zero, and the clock phases drive the larger switches
 that settle the slow corner, so the bank and clkgen take most of it. The controller's leakage
@@ -191,8 +192,8 @@ every row of the specification. Two commands do the whole job on a fresh machine
 
 | command | what it does | time on 8 cores |
 |---|---|---|
-| `make convert` | builds the controller for co-simulation, then runs the converter on transistors at the typical corner: start-up calibration, then a 200-cycle ramp; prints the cycle reached every 30 s, then its codes and power | 25 to 50 min (48 min of CPU in the CI run, with other runs beside it) |
-| `make test` | what CI runs: builds everything, runs the Python tests, the logic synthesis check and the co-simulation test, runs `signoff run` on each configuration in signoff/, and prints signoff/pending | about 94 min |
+| `make convert` | builds the controller for co-simulation, then runs the converter on transistors at the typical corner: start-up calibration, then a 200-cycle ramp; prints the cycle reached every 30 s, then its codes and power | 40 to 50 min (38 min of CPU at typical on 2026-12-23, with five other simulations beside it) |
+| `make test` | what CI runs: builds everything, runs the Python tests, the logic synthesis check and the co-simulation test, runs `signoff run` on each configuration in signoff/, and prints signoff/pending | about 70 min (4,180 s in the CI run of 2026-12-23) |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that fails is on signoff/pending.
@@ -201,7 +202,7 @@ Other targets:
 
 | command | what it does | time |
 |---|---|---|
-| `make calibrate` | the calibrate bench at typical without mismatch: untrimmed levels, calibration, calibrated levels | 25 to 45 min (about 43 min of CPU a sample in the CI run, with other runs beside it) |
+| `make calibrate` | the calibrate bench at typical without mismatch: untrimmed levels, calibration, calibrated levels | 35 to 45 min (33 min of CPU a sample at typical on 2026-12-23, with other simulations beside it) |
 | `make startup`, `make stability`, `make noise` | one comparator bench at the typical corner | under 1 min each |
 | `make conversion-vs-calibration` | every level's threshold in conversion and in the calibration configuration at every corner, written to doc/conversion_vs_calibration.md | about 30 min: the three corners side by side, with five other simulations running (2026-12-23) |
 | `make blocks` | the block benches of clkgen, comparator, sampler, output register, supply step and power split at slow, typical and fast | not timed as a whole; one to five minutes a bench and corner |

@@ -345,18 +345,22 @@ Tried on the whole sample (2026-12-23, copies of the run folder and `signoff sim
   after a rising clock edge. Not kept.
 - Gear integration: samples 1 and 3 ran to their ends (worst calibrated error 18.3 and 17.7 mV)
   at 2,598 and 2,535 s of CPU against 1,819 s for sample 1 undamped side by side, 1.43 times.
-  Not kept: the nine calibrate samples would take CI to about 90 minutes.
+  Not kept: an estimate from the CI's 59 to 65 minutes, most of them calibrate, puts CI near
+  90 minutes with it.
 - Trapezoidal rule damped to xmu 0.4 (0.5 is undamped): sample 3 ran to its end at the same
   CPU a cycle as the undamped rule (7.29 against 7.25 s on sample 1), but a whole `signoff run`,
   ended after about 25 minutes, had by then stopped typical sample 2 (310.40 ns), slow
-  samples 1 and 2 (396.80 and 564.98 ns) and
-  convert at slow (264.78 ns), where the undamped rule had run through. Not kept.
+  samples 1 and 2 (396.80 and 564.98 ns) and convert at slow (264.78 ns). Not kept.
+- Undamped, with the operating-point start (the benches as committed): the other eight calibrate
+  samples and convert at typical and fast ran through, but convert at slow stopped at
+  289.37 ns, in the calibration; it had run through with the earlier ramp start (CI run of
+  commit 97bdae3).
 
 Sample 1 with and without the damping gave 17.7 and 20.7 mV of worst calibrated error and trim
 codes that differ by up to two steps: the searches decide within a fraction of a millivolt of
 each threshold, so any change of the steps that ngspice takes can flip a decision (the
 bisection step is 7.0 mV before trimming and 2.3 mV after). Every stop in mid-run so far fell
-0.8 to 1.0 ns after a rising clock edge or, once, 0.4 ns after a falling one, where the
+0.8 to 1.4 ns after a rising clock edge or, once, 0.4 ns after a falling one, where the
 controller's outputs or the latch decisions switch; the cause is not found. The converter
 benches keep the undamped rule with 400 ps steps, each stop is deterministic for a given deck,
 and the rows that a stopped sample leaves without a value stay in signoff/pending.

@@ -121,7 +121,9 @@ finding was measured and fixed in the plan. The test or run that covers it is na
        early part of PH2 still counts (a release at PH2L was tried and not kept), so a tap kick
        of 17 mV at the start of PH2 moves the threshold by 4.0 mV at slow (open). A
        bootstrapped input switch and faster reset loops bring VS within 0.3 mV of its source
-       at the sample.
+       at the sample on the sampler bench's stand-in load with steps of at most 0.3 V; with
+       the real bank the sample depends on the previous one after a step of 0.3 V or more
+       and misses 0.3 mV (open).
      - ``make conversion-vs-calibration`` (bench ``conv_vs_cal``) prints both thresholds of
        every level and their difference at every corner: up to 18.1 mV at typical,
        27.4 mV at slow and 12.0 mV at fast against 1.5 mV (run of 2026-12-23, commit

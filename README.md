@@ -177,11 +177,17 @@ give every figure and how it was measured.
 | trim step (`comparator`) | 1.94 mV | 2.96 mV | 3.01 mV | about 3 mV | missed at slow |
 | threshold shift from a 17 mV tap kick at the start of PH2 (`comparator`) | 4.00 mV | 1.66 mV | 1.12 mV | 0.5 mV | missed |
 | latch, 1 mV from the threshold, LAT to a settled C (`latch_resolve`) | 0.72 ns | | | within LAT (0.5 ns aimed at) | met within LAT |
-| VS against its source at the sample, worst level (`sampler_residual`) | 0.14 mV | 0.019 mV | 0.029 mV | 0.3 mV | met |
+| VS against its source at the sample, worst level, on the bench's stand-in for the bank with input steps of at most 0.3 V (`sampler_residual`) | 0.14 mV | 0.019 mV | 0.029 mV | 0.3 mV | met on the stand-in only |
 | VS against the new tap at the first trial (`sampler_taps`) | 0.041 mV | 0.027 mV | 0.017 mV | 0.3 mV at slow | met |
 | bootstrapped switch, 0.3 to 0.9 V (`switch_ron`) | 28.4 to 29.9 ohm | 25.0 to 26.5 ohm | 25.3 to 25.7 ohm | constant | met |
 | boost droop in a 2 us PH1 at 95 C (`sampler_boost`) | | | 18 mV/us | recorded | - |
 | worst terminal difference of a sampler device (`sampler_boost`) | | | 1.48 V | 1.5 V | met |
+
+The sampler's residual holds for the load of `sampler_residual`, a stand-in for the bank, and
+input steps of at most 0.3 V. With the real bank as the load of VS, in the whole converter, the
+sample still depends on the previous one after a step of 0.3 V or more between samples, which
+fails the 0.3 mV budget, most at slow. No project bench measures the sample on the real bank
+yet; the item is on signoff/pending (sampler-real-load).
 
 ## Use
 

@@ -119,7 +119,7 @@ belongs to the comparator.
 
 | figure | bench | slow | typical | fast | limit |
 |---|---|---|---|---|---|
-| VS minus its source, worst of 0.3 to 0.9 V (`vs_error_mv`) | sampler_residual | 0.14 mV | 0.019 mV | 0.029 mV | 0.3 mV |
+| VS minus its source, worst of 0.3 to 0.9 V, stand-in load, steps of at most 0.3 V (`vs_error_mv`) | sampler_residual | 0.14 mV | 0.019 mV | 0.029 mV | 0.3 mV |
 | PH1 chain time constant (`chain_tau_ns`) | sampler_residual | 0.32 ns | 0.19 ns | 0.24 ns | 0.35 ns at slow |
 | switch on after PH1 rises (`turnon_ns`) | sampler_residual | 0.30 ns | 0.20 ns | 0.13 ns | |
 | switch off after PH1 falls (`turnoff_ns`) | sampler_residual | 0.14 ns | 0.13 ns | 0.12 ns | |
@@ -133,6 +133,13 @@ VS after the step to 0.9 V. The input switch's share of it is its resistance tim
 it drives, 29 ohm times about 1.4 pF (0.57 pF on VS itself, `vs_capacitance_pf`, and the 15
 input capacitors), or 0.04 ns of the 0.32 ns at slow. The source's 100 ohm accounts for 0.14 ns,
 and most of the rest is the stand-in reset loops.
+
+`vs_error_mv` is thus the residual on the stand-in load (see Load used by the benches) with
+steps of at most 0.3 V between samples; it is not the sampling error of the macro. With the
+real bank as the load of VS, in the whole converter, the sample still depends on the previous
+one after a step of 0.3 V or more between samples, which fails the 0.3 mV budget, most at slow.
+No bench of the project measures the sample on the real bank yet (signoff/pending,
+sampler-real-load).
 
 `sampler_taps` runs calibration with AIN at 0.9 V and moves SEL from tap to tap every 3 cycles,
 0.1 ns after a CLK fall as the controller does. The sample 0.5 ns later is not read by the

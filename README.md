@@ -128,9 +128,10 @@ untrimmed spread exceeds its 30 mV budget; signoff/pending gives every open figu
 figures are ngspice's own CPU time with five to eleven other simulations beside it on 8 cores,
 so they are upper bounds.
 
-The whole CI ran on 2026-12-23 on a clean clone of commit 9ed9978 (`.ci/run` with an empty HOME
-and shared/ beside it, nothing else running): SIGNOFF OPEN, every failure on signoff/pending,
-117 Python tests passed, both planted faults caught, CI wall time 4,180 s (70 min) on 8 cores.
+The whole CI ran on 2026-12-24 on a clean clone of commit 80444dd (`.ci/run` with an empty HOME
+and shared/ beside it, nothing else running; later commits change documents only): SIGNOFF
+OPEN, every failure on signoff/pending, 117 Python tests passed, both planted faults caught, CI
+wall time 4,016 s (67 min) on 8 cores.
 In it typical calibrate sample 3 and convert at slow stopped at the same instants as in the runs
 above, and convert gave the same 4.308 mW at typical; its other figures were not compared. The comparator and logic rows of the table were not
 re-read from that run's report.
@@ -183,11 +184,12 @@ give every figure and how it was measured.
 | boost droop in a 2 us PH1 at 95 C (`sampler_boost`) | | | 18 mV/us | recorded | - |
 | worst terminal difference of a sampler device (`sampler_boost`) | | | 1.48 V | 1.5 V | met |
 
-The sampler's residual holds for the load of `sampler_residual`, a stand-in for the bank, and
-input steps of at most 0.3 V. With the real bank as the load of VS, in the whole converter, the
-sample still depends on the previous one after a step of 0.3 V or more between samples, which
-fails the 0.3 mV budget, most at slow. No project bench measures the sample on the real bank
-yet; the item is on signoff/pending (sampler-real-load).
+With the real bank as the load of VS the sample still depends on the previous one after a step
+of 0.3 V or more between samples, which fails the 0.3 mV budget, most at slow (from a run of the
+whole converter on the schematic without mismatch, reported with the issue "The sampler's
+residual is stated for a stand-in load and small steps only" and not rerun here). No project
+bench measures the sample on the real bank yet; the item is on signoff/pending
+(sampler-real-load).
 
 ## Use
 
@@ -199,7 +201,7 @@ every row of the specification. Two commands do the whole job on a fresh machine
 | command | what it does | time on 8 cores |
 |---|---|---|
 | `make convert` | builds the controller for co-simulation, then runs the converter on transistors at the typical corner: start-up calibration, then a 200-cycle ramp; prints the cycle reached every 30 s, then its codes and power | 40 to 50 min (38 min of CPU at typical on 2026-12-23, with five other simulations beside it) |
-| `make test` | what CI runs: builds everything, runs the Python tests, the logic synthesis check and the co-simulation test, runs `signoff run` on each configuration in signoff/, and prints signoff/pending | about 70 min (4,180 s in the CI run of 2026-12-23) |
+| `make test` | what CI runs: builds everything, runs the Python tests, the logic synthesis check and the co-simulation test, runs `signoff run` on each configuration in signoff/, and prints signoff/pending | about 70 min (4,016 s in the CI run of 2026-12-24) |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that fails is on signoff/pending.

@@ -369,11 +369,13 @@ and the rows that a stopped sample leaves without a value stay in signoff/pendin
 ## Sampler residual measured on a stand-in load only (open)
 
 `sampler_residual` met the 0.3 mV budget for VS against its source at the sample (0.14 mV at
-slow), but its VS load is a stand-in for the bank and its input steps are at most 0.3 V. A run
-of the whole converter on the schematic (not a project bench), with the trim codes at their
-reset value, no mismatch and the real bank on VS, showed the sample still depending on the
-previous one after a step of 0.3 V or more between samples, off by more than 0.3 mV, most at
-slow. Cause of the wrong claim: the block bench had neither the load nor the steps of the macro;
-the cause in the circuit is not found. Fix so far: the README, the sampler note and review row
-F1 state the residual for the stand-in load and small steps only. The sampler on the real bank
-is not fixed or measured by a project bench; the item is on signoff/pending (sampler-real-load).
+slow, run of 2026-12-23, schematic), but its VS load is a stand-in for the bank and its input
+steps are at most 0.3 V. A run of the whole converter on the schematic, reported with the issue
+"The sampler's residual is stated for a stand-in load and small steps only" (not a project
+bench, not rerun here), with the trim codes at their reset value, no mismatch and the real bank
+on VS, showed the sample still depending on the previous one after a step of 0.3 V or more
+between samples, off by more than 0.3 mV, most at slow. Cause of the wrong claim: the block
+bench had neither the load nor the steps of the macro; the cause in the circuit is not found.
+Fix so far: the README, the sampler note and review row F1 state the residual for the stand-in
+load and small steps only. The sampler on the real bank is not fixed or measured by a project
+bench; the item is on signoff/pending (sampler-real-load).

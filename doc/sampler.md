@@ -134,11 +134,12 @@ it drives, 29 ohm times about 1.4 pF (0.57 pF on VS itself, `vs_capacitance_pf`,
 input capacitors), or 0.04 ns of the 0.32 ns at slow. The source's 100 ohm accounts for 0.14 ns,
 and most of the rest is the stand-in reset loops.
 
-`vs_error_mv` is thus the residual on the stand-in load (see Load used by the benches) with
-steps of at most 0.3 V between samples; it is not the sampling error of the macro. With the
-real bank as the load of VS, in the whole converter, the sample still depends on the previous
-one after a step of 0.3 V or more between samples, which fails the 0.3 mV budget, most at slow.
-No bench of the project measures the sample on the real bank yet (signoff/pending,
+`vs_error_mv` holds for the stand-in load (see Load used by the benches) and is not the sampling
+error of the macro. With the real bank as the load of VS the sample still depends on the
+previous one after a step of 0.3 V or more between samples, which fails the 0.3 mV budget, most
+at slow (from a run of the whole converter on the schematic without mismatch, reported with the
+issue "The sampler's residual is stated for a stand-in load and small steps only" and not rerun
+here). No bench of the project measures the sample on the real bank yet (signoff/pending,
 sampler-real-load).
 
 `sampler_taps` runs calibration with AIN at 0.9 V and moves SEL from tap to tap every 3 cycles,
